@@ -1,0 +1,46 @@
+# Emetra build and test
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/emetra_map.sv rtl/emetra_handover.sv rtl/emetra_cal.sv
+
+.PHONY: all build rtl test unit signoff loop cal clean
+
+all: build
+
+# Build the logic
+build: rtl
+
+rtl: build/rtl/cal_ring_tb.vvp build/rtl/emetra_loop_cosim.vvp
+	yosys -q -p "read_slang $(RTL) --top emetra_cal; synth -top emetra_cal" -l build/rtl/synth.log
+
+build/rtl/cal_ring_tb.vvp: $(RTL) tb/cal_ring_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s cal_ring_tb $^
+
+build/rtl/emetra_loop_cosim.vvp: rtl/emetra_map.sv rtl/emetra_handover.sv tb/emetra_loop_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s emetra_loop_cosim $^
+
+# Run the tests: measurement code, then every sign-off configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Run the loop at typical and print the skew it reads
+loop:
+	signoff sim signoff/emetra.toml loop_p300 --corner tt
+
+# Calibrate on a stored set of ring periods
+cal: build/rtl/cal_ring_tb.vvp
+	vvp -n $< +periods=tests/cases/ring_periods_tt.txt
+
+clean:
+	rm -rf build spec

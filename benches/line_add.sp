@@ -1,0 +1,194 @@
+* Emetra line increments and additivity
+
+* Cap the step at 2p, because coarser steps shift the delays by several ps
+* With the cap in place, reltol 1e-4 moved no figure by more than 0.01 ps
+.options reltol=1e-3
+
+vdd vdd 0 {vdd}
+
+* Drive the clock through a kit inverter
+vclk clk_src 0 pwl(0.000n {vdd} 0.300n {vdd} 0.350n 0 2.450n 0 2.500n {vdd} 4.600n {vdd} 4.650n 0 6.850n 0 6.900n {vdd} 9.100n {vdd} 9.150n 0 11.350n 0 11.400n {vdd} 13.600n {vdd} 13.650n 0 15.850n 0 15.900n {vdd} 18.100n {vdd} 18.150n 0 20.350n 0 20.400n {vdd} 22.600n {vdd} 22.650n 0 24.850n 0 24.900n {vdd} 27.100n {vdd} 27.150n 0 29.350n 0 29.400n {vdd} 31.600n {vdd} 31.650n 0 33.850n 0 33.900n {vdd} 36.100n {vdd} 36.150n 0 38.350n 0 38.400n {vdd} 40.600n {vdd} 40.650n 0 42.850n 0 42.900n {vdd} 45.100n {vdd} 45.150n 0 47.350n 0 47.400n {vdd} 49.600n {vdd} 49.650n 0 51.850n 0 51.900n {vdd} 54.100n {vdd} 54.150n 0 56.350n 0 56.400n {vdd} 58.600n {vdd} 58.650n 0 60.850n 0 60.900n {vdd} 63.100n {vdd} 63.150n 0 65.350n 0 65.400n {vdd} 67.600n {vdd} 67.650n 0 71.150n 0 71.200n {vdd} 74.700n {vdd} 74.750n 0 78.150n 0 78.200n {vdd} 81.600n {vdd} 81.650n 0 85.050n 0 85.100n {vdd} 88.500n {vdd} 88.550n 0 91.950n 0 92.000n {vdd} 95.400n {vdd} 95.450n 0 98.550n 0 98.600n {vdd})
+xclkp clk clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xclkn clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Step the enables while the line is static
+ven0 en0_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n 0 8.700n 0 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n {vdd} 81.200n {vdd} 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven1 en1_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n 0 13.200n 0 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven2 en2_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n 0 17.700n 0 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven3 en3_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n 0 22.200n 0 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven4 en4_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n 0 26.700n 0 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven5 en5_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n 0 31.200n 0 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven6 en6_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n 0 35.700n 0 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n {vdd} 88.100n {vdd} 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n 0 149.200n 0 149.250n {vdd})
+ven7 en7_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n 0 40.200n 0 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven8 en8_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n 0 44.700n 0 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven9 en9_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n 0 49.200n 0 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven10 en10_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n 0 53.700n 0 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven11 en11_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n 0 58.200n 0 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven12 en12_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n 0 62.700n 0 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+ven13 en13_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n 0 67.200n 0 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n {vdd} 95.000n {vdd} 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+xen0p en0 en0_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen0n en0 en0_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen1p en1 en1_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen1n en1 en1_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen2p en2 en2_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen2n en2 en2_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen3p en3 en3_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen3n en3 en3_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen4p en4 en4_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen4n en4 en4_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen5p en5 en5_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen5n en5 en5_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen6p en6 en6_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen6n en6 en6_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen7p en7 en7_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen7n en7 en7_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen8p en8 en8_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen8n en8 en8_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen9p en9 en9_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen9n en9 en9_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen10p en10 en10_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen10n en10 en10_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen11p en11 en11_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen11n en11 en11_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen12p en12 en12_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen12n en12 en12_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen13p en13 en13_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen13n en13 en13_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Start and stop the ring twice, cell 6 alone and then all bypassed
+vring ring_src 0 pwl(0.000n {vdd} 101.900n {vdd} 101.950n 0 148.900n 0 148.950n {vdd} 149.900n {vdd} 149.950n 0 196.900n 0 196.950n {vdd})
+xringp ring_en ring_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xringn ring_en ring_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Line under test, closed through its ring return
+xline clk ring_in ring_en en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 out vdd 0 delay_line
+xret out ring_in ring_en vdd 0 ring_return
+
+* Load the output like the core
+xdiv out div vdd 0 tspc_div4
+xpfdp pfd out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpfdn pfd out 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xstbp stb out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstbn stb out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Wire estimate
+cwire out 0 8f
+
+.tran 2p 197.1n
+
+.control
+set num_threads=1
+run
+
+* Take the threshold from the supply
+let half = v(vdd)[0] / 2
+
+* Measure each configuration
+meas tran dr0 trig v(clk) val=$&half rise=1 targ v(out) val=$&half rise=1 > /dev/null
+meas tran df0 trig v(clk) val=$&half fall=1 targ v(out) val=$&half fall=1 > /dev/null
+meas tran dr1 trig v(clk) val=$&half rise=2 targ v(out) val=$&half rise=2 > /dev/null
+meas tran df1 trig v(clk) val=$&half fall=2 targ v(out) val=$&half fall=2 > /dev/null
+meas tran dr2 trig v(clk) val=$&half rise=3 targ v(out) val=$&half rise=3 > /dev/null
+meas tran df2 trig v(clk) val=$&half fall=3 targ v(out) val=$&half fall=3 > /dev/null
+meas tran dr3 trig v(clk) val=$&half rise=4 targ v(out) val=$&half rise=4 > /dev/null
+meas tran df3 trig v(clk) val=$&half fall=4 targ v(out) val=$&half fall=4 > /dev/null
+meas tran dr4 trig v(clk) val=$&half rise=5 targ v(out) val=$&half rise=5 > /dev/null
+meas tran df4 trig v(clk) val=$&half fall=5 targ v(out) val=$&half fall=5 > /dev/null
+meas tran dr5 trig v(clk) val=$&half rise=6 targ v(out) val=$&half rise=6 > /dev/null
+meas tran df5 trig v(clk) val=$&half fall=6 targ v(out) val=$&half fall=6 > /dev/null
+meas tran dr6 trig v(clk) val=$&half rise=7 targ v(out) val=$&half rise=7 > /dev/null
+meas tran df6 trig v(clk) val=$&half fall=7 targ v(out) val=$&half fall=7 > /dev/null
+meas tran dr7 trig v(clk) val=$&half rise=8 targ v(out) val=$&half rise=8 > /dev/null
+meas tran df7 trig v(clk) val=$&half fall=8 targ v(out) val=$&half fall=8 > /dev/null
+meas tran dr8 trig v(clk) val=$&half rise=9 targ v(out) val=$&half rise=9 > /dev/null
+meas tran df8 trig v(clk) val=$&half fall=9 targ v(out) val=$&half fall=9 > /dev/null
+meas tran dr9 trig v(clk) val=$&half rise=10 targ v(out) val=$&half rise=10 > /dev/null
+meas tran df9 trig v(clk) val=$&half fall=10 targ v(out) val=$&half fall=10 > /dev/null
+meas tran dr10 trig v(clk) val=$&half rise=11 targ v(out) val=$&half rise=11 > /dev/null
+meas tran df10 trig v(clk) val=$&half fall=11 targ v(out) val=$&half fall=11 > /dev/null
+meas tran dr11 trig v(clk) val=$&half rise=12 targ v(out) val=$&half rise=12 > /dev/null
+meas tran df11 trig v(clk) val=$&half fall=12 targ v(out) val=$&half fall=12 > /dev/null
+meas tran dr12 trig v(clk) val=$&half rise=13 targ v(out) val=$&half rise=13 > /dev/null
+meas tran df12 trig v(clk) val=$&half fall=13 targ v(out) val=$&half fall=13 > /dev/null
+meas tran dr13 trig v(clk) val=$&half rise=14 targ v(out) val=$&half rise=14 > /dev/null
+meas tran df13 trig v(clk) val=$&half fall=14 targ v(out) val=$&half fall=14 > /dev/null
+meas tran dr14 trig v(clk) val=$&half rise=15 targ v(out) val=$&half rise=15 > /dev/null
+meas tran df14 trig v(clk) val=$&half fall=15 targ v(out) val=$&half fall=15 > /dev/null
+meas tran dr15 trig v(clk) val=$&half rise=16 targ v(out) val=$&half rise=16 > /dev/null
+meas tran df15 trig v(clk) val=$&half fall=16 targ v(out) val=$&half fall=16 > /dev/null
+meas tran dr16 trig v(clk) val=$&half rise=17 targ v(out) val=$&half rise=17 > /dev/null
+meas tran df16 trig v(clk) val=$&half fall=17 targ v(out) val=$&half fall=17 > /dev/null
+meas tran dr17 trig v(clk) val=$&half rise=18 targ v(out) val=$&half rise=18 > /dev/null
+meas tran df17 trig v(clk) val=$&half fall=18 targ v(out) val=$&half fall=18 > /dev/null
+meas tran dr18 trig v(clk) val=$&half rise=19 targ v(out) val=$&half rise=19 > /dev/null
+meas tran df18 trig v(clk) val=$&half fall=19 targ v(out) val=$&half fall=19 > /dev/null
+meas tran dr19 trig v(clk) val=$&half rise=20 targ v(out) val=$&half rise=20 > /dev/null
+meas tran df19 trig v(clk) val=$&half fall=20 targ v(out) val=$&half fall=20 > /dev/null
+
+* Average 16 ring periods
+meas tran ring6_a when v(out)=$&half rise=3 td=101.900n > /dev/null
+meas tran ring6_b when v(out)=$&half rise=19 td=101.900n > /dev/null
+meas tran ring0_a when v(out)=$&half rise=3 td=149.900n > /dev/null
+meas tran ring0_b when v(out)=$&half rise=19 td=149.900n > /dev/null
+
+* Sum the single increments
+let inc_r = 0
+let inc_f = 0
+let inc_r = inc_r + dr1 - dr0
+let inc_f = inc_f + df1 - df0
+let inc_r = inc_r + dr2 - dr0
+let inc_f = inc_f + df2 - df0
+let inc_r = inc_r + dr3 - dr0
+let inc_f = inc_f + df3 - df0
+let inc_r = inc_r + dr4 - dr0
+let inc_f = inc_f + df4 - df0
+let inc_r = inc_r + dr5 - dr0
+let inc_f = inc_f + df5 - df0
+let inc_r = inc_r + dr6 - dr0
+let inc_f = inc_f + df6 - df0
+let inc_r = inc_r + dr7 - dr0
+let inc_f = inc_f + df7 - df0
+let inc_r = inc_r + dr8 - dr0
+let inc_f = inc_f + df8 - df0
+let inc_r = inc_r + dr9 - dr0
+let inc_f = inc_f + df9 - df0
+let inc_r = inc_r + dr10 - dr0
+let inc_f = inc_f + df10 - df0
+let inc_r = inc_r + dr11 - dr0
+let inc_f = inc_f + df11 - df0
+let inc_r = inc_r + dr12 - dr0
+let inc_f = inc_f + df12 - df0
+let inc_r = inc_r + dr13 - dr0
+let inc_f = inc_f + df13 - df0
+let inc_r = inc_r + dr14 - dr0
+let inc_f = inc_f + df14 - df0
+let inc_rise_ps = inc_r / 14 * 1e12
+let inc_fall_ps = inc_f / 14 * 1e12
+let d_none_ns = dr0 * 1e9
+
+* Compare alone with all others enabled
+let dev0 = abs((dr1 - dr0) - (dr15 - dr16))
+let dev6 = abs((dr7 - dr0) - (dr15 - dr17))
+let dev13 = abs((dr14 - dr0) - (dr15 - dr18))
+let r1_dev_ps = dev0
+if dev6 > r1_dev_ps
+  let r1_dev_ps = dev6
+end
+if dev13 > r1_dev_ps
+  let r1_dev_ps = dev13
+end
+let r1_dev_ps = r1_dev_ps * 1e12
+
+* Check a scattered code 5 set
+let code5_sum = dr14 + dr1 + dr8 + dr6 + dr12 + dr3 + dr10 + dr5 + dr13 + dr2 - 10 * dr0
+let r1_code5_dev_ps = abs(dr19 - dr0 - code5_sum) * 1e12
+
+* Compare the ring increment of cell 6
+let ring_inc = ((ring6_b - ring6_a) - (ring0_b - ring0_a)) / 16
+let r2_ring_dev_ps = abs(ring_inc - (dr7 - dr0)) * 1e12
+
+* Report
+print inc_rise_ps inc_fall_ps d_none_ns r1_dev_ps r1_code5_dev_ps r2_ring_dev_ps
+.endc
+
+.end

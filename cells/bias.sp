@@ -1,0 +1,60 @@
+* Emetra bias
+.subckt bias ibias_ota ibias_cp bias_p bias_pc bias_n bias_nc vdd vss
+
+* Set core current from an nfet Vgs across a resistor
+xmc1 g2 vr vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc2 pd g2 vr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W 0.35 L 47: about 50 kohm, 12.5 uA from the Vgs of xmc1
+xrc vr vss vss sky130_fd_pr__res_high_po w=0.35 l=47
+xmp1 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 g2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Damp the core loop
+xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Kick the core out of its zero-current state
+xms1 st pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Two of L 8: weak pull-down, lost once the core conducts. A single L 20 device stops ngspice at ss and -40 C.
+xms2 st vdd sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms4 sm vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3 g2 st vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Feed the nfet reference stack (two core units, 25 uA)
+xmn1 bias_n pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 bias_n pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3 bias_n bias_nc nmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn4 nmid bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Set the nfet cascode gate
+xmc3 bias_nc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 1 L 2: small diode, source of the pump sinks near 0.25 V
+xmc4 bias_nc bias_nc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* Mirror the nfet stack into the pfet reference stack
+xmr1 bias_p bias_nc nmid2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2 nmid2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmr3 bias_p bias_pc pmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmr4 pmid2 bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Set the pfet cascode gate
+xmc5 bias_pc bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc6 bias_pc bias_pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* Sink the OTA reference
+xmo1 ibias_ota bias_nc nmid3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo2 nmid3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Wire estimates
+cw1 g2 vss 1f
+cw2 vr vss 1f
+cw3 pd vss 1f
+cw4 st vss 0.5f
+cw13 sm vss 0.5f
+cw5 nmid vss 0.5f
+cw6 nmid2 vss 0.5f
+cw7 pmid2 vss 0.5f
+cw8 nmid3 vss 0.5f
+cw9 bias_n vss 5f
+cw10 bias_nc vss 5f
+cw11 bias_p vss 5f
+cw12 bias_pc vss 5f
+.ends bias

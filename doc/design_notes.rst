@@ -1,0 +1,67 @@
+Design notes
+============
+
+Each design failure met while building Emetra is kept here with its cause and fix. Figures come from schematic simulations (``signoff sim`` or the bench's own ngspice deck) unless a note says otherwise.
+
+Delay line
+----------
+
+Inline size comments changed devices
+   A size comment written after a device on the same line (``$ ...``) silently changed the device, and the increment read 118 ps with it and 96 ps without. Size comments now stand on their own line above the device.
+
+Bypass too slow with a two-inverter restore
+   With an inverter pair after each selection the bypass took about 125 ps a cell, so D(none) was 2.0 ns. A single inverting restore brought it to about 86 ps a cell (D(none) 1.39 ns). The cells now invert in turn, and the line stays non-inverting.
+
+Rising and falling increments apart
+   The first sizing had rising and falling increments about 20 ps apart, which alternate down the line because every cell inverts. A stronger second inverter and a first-inverter nfet of 1.05 um brought them to 102.0 and 102.7 ps in the half-cell bench.
+
+Ring pulse lost after a few laps
+   The one-shot's symmetric delay chain had not recovered within the ring's own low pulse, so the pulse shrank each lap and died. The chain is now asymmetric: slow L 0.4 devices set the pulse on the rising trigger and fast opposite devices recover.
+
+Coarse time step misread delays
+   On a 60-inverter chain at typical, ngspice read 2.624 ns with a 2 ps step ceiling, 2.633 ns at 10 ps and 2.968 ns at 50 ps with its default trtol. With ``reltol=1e-4 trtol=1`` and a 500 ps ceiling it read 2.628 ns. The loop bench uses those options for both its ring transient and its loop transient, so the calibration and the loop see the same integration error.
+
+Integrator path
+---------------
+
+Pump headroom
+   With narrow sources (Vdsat 0.19 to 0.27 V) and a 0.15 um pfet steering switch dropping 0.3 V, the saturation margin was -76 mV at tt. Wider L 1 sources (pfet W 40, nfet W 16), a pfet_01v8_lvt switch of W 32 and L 0.35, and retuned cascode-bias diodes give 103 mV at ss_cold.
+
+Pump mismatch from cascode width
+   With L 0.5 sources the up and down currents differed by 1.25 %, growing with trim, because the shared cascodes set slightly different source Vds. L 1 sources brought it to 0.17 to 0.42 % at tt and ss_cold.
+
+Trim pass gate at ff_hot
+   bias_p reaches 1.6 V at ff_hot, so an nfet-only pass gate in the trim never turned on (89 % mismatch). It is a full transmission gate now.
+
+Start-up pull-down stalled the solver
+   A single nfet of W 0.42 and L 20 stopped ngspice at ss and -40 C with a time step too small at t = 0. Two L 8 devices in series replace it. The start-up bench ramps from zero with ``uic`` because the operating point at a zero supply failed at ss_cold.
+
+OTA phase margin
+   Going to L 1 raised the gain from 55.8 to 68 dB but cut the phase margin to 48 degrees with a large second-stage gate. The second stage is at L 0.5 and the nulling resistor is about 4 kohm now, for 78 degrees at tt and 64.5 at ff_hot.
+
+Quantizer and phase detector
+----------------------------
+
+Kickback on vin
+   Seven comparators strobing a soft node through 2 kohm pulled vin down by 148 mV at tt while the decoupled taps stayed still, so every nfet-input comparator read below and every pfet-input one above. Each comparator now samples vin and its tap through matched pass gates onto 50 fF holding capacitors.
+
+Sampling switches that would not conduct
+   A pfet-only switch at taps of 0.9 V or more was cut off by body effect, and a regular transmission gate stopped conducting near mid-supply at ss_cold. The switches are lvt transmission gates.
+
+State-dependent offset in the latch
+   With the comparator output driving the top device of the latch's nfet stack, the load on the comparator depended on the held state and gave a few mV of hysteresis, wrong at tt. Those devices moved to the grounded end of the stack.
+
+Wrong decisions at ff_hot
+   The tail fired while the sampling switches were still opening, and the nfet and pfet switches opened one inverter apart, so their channel charge dipped vin by tens of mV and the dip was sampled. A non-overlap generator fires only after the track signal is low, and track and its complement are driven with equal delay.
+
+Slow decisions at ss_cold
+   The first comparators took 1.56 ns at ss_cold. lvt cross-coupled devices, input pairs of W 3 (nfet) and W 6 (pfet) at L 0.35, wider tails, the fire signal three gate delays from the strobe and larger clock drivers bring it to 0.97 ns.
+
+PFD reset pulse spread over corners
+   A plain gate chain spread the reset pulse about 2 times between ss_cold and ff_hot (125 to 245 ps) against a window of 1.67 times. The reset now comes from a NAND of the buffered state nodes and a strong inverter, with a 15.7 fF MIM load on each state node as the delay, for 150 to 247 ps.
+
+Loop
+----
+
+Co-simulation time reversal
+   The Icarus shim prints "Error: time reversal" when ngspice rejects an analog step after the logic has already advanced a few ps past it. The shim then waits for the analog time to catch up, so the logic runs at most one analog step late. The loop bench ignores that one message and fails on any other error line.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below comes with the case that failed, the fix that went into the plan, and the test or run that covers it. Status says whether that test is built in the current tree or which later part brings it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R1
+     - With a TG bypass and no driver between half-cells, a run of bypassed cells is an RC ladder, so single-cell increments depend on position (45 to 100 ps) and a scattered code-5 mapping is 31 to 148 ps longer than the sum of its increments.
+     - fatal
+     - A restoring buffer after each half-cell's selection, so no two TGs are in series. D(S) - D(none) equals the sum of single increments within 1 ps.
+     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Built. The same rows at the other corners are not run yet.
+   * - R2
+     - The ring times both edges while the loop uses only the rising one. Rise and fall increments are nearly independent under mismatch, so sorting on their mean gives an inl_ratio of 0.73 against the limit of 0.6.
+     - serious
+     - ring_return is an inverting one-shot that relaunches one pulse per turn, so the ring period holds only the line's rising-edge delay. The model draws rising and falling increments separately.
+     - Row ``r2_ring_matches_pass`` (bench ``line_add``, tt): the ring-measured increment of cell 6 equals its single-pass rising increment within 0.5 ps. Built. The array mismatch run, the 0.95 correlation on a transistor seed and inl_ratio with separate edges come with the model.
+   * - R3
+     - g = I_cp U / (C_int dV_tap) is 1 at tt, but U is 1.6 to 2.1 times longer at ss_cold, so g reaches 2.1 and the codes limit-cycle between 1 and 7 (27.6 ps error at +300 ps).
+     - serious
+     - A 3-bit pump trim chosen from FS keeps g within 0.7 to 1.4 at every corner. dV_tap at most 100 mV.
+     - The calibration chooses the trim and the loop benches run with it at every corner. The model checks at ss_cold and ff_hot with the pump current off by 25 %, and a transistor loop at the extreme trim, come with the model.
+   * - R4
+     - In ring mode A_d runs at 220 to 800 MHz against B_d at 50 MHz, so the pump drives the integrator to a rail, and at the handover UP is already set, which costs the first reading 11 to 35 ps.
+     - serious
+     - A hold input keeps both PFD flip-flops reset while ring_en or int_reset is high. Handover order: en takes the mapping with hold high, ring_en falls, two cycles pass, hold and int_reset fall on a falling clk edge, ready rises four cycles later. The reset switch uses lvt devices.
+     - The loop benches start in ring mode and run the handover of ``emetra_handover`` in d_cosim before the 128 judged cycles, which start at the first rising edge after ready. Own rows ``r4_ring_mode_ran`` and ``r4_pump_held`` on both loop benches. Built. The check of hold against ring_en over a whole calibration comes with cal_bench.
+   * - R5
+     - At 1.62 V the low taps lie at 0.45 to 0.65 V, below what an nfet_01v8 pair needs at ss and -40 C, so those comparators decide tens of ns late.
+     - serious
+     - pfet_01v8_lvt input pairs below VCM and nfet_01v8_lvt pairs at and above it, dV_tap 60 to 100 mV.
+     - Bench ``quant_decide`` drives each comparator at its own tap with 5 mV overdrive of either sign: own rows ``r5_decision_time`` (1 ns) and ``r5_decisions`` at every corner. Built.
+   * - R6
+     - At code 7 on ss_cold a ripple count of ones settles at 18.4 to 20.8 ns, while the next edge reaches half-cell 0 at about 20.3 ns, so a cell can switch with an edge inside it.
+     - serious
+     - A shallow mapping, the q to en path held to 3 ns at the slow corner by set_max_delay, a clk_a duty cycle of 45 to 55 %, and the mapping's corner delay on the d_cosim outputs.
+     - The loop benches put 1.5, 3 and 1 ns on the mapping outputs at tt, ss_cold and ff_hot. Built. The ss_cold deck stepping the code 6, 7, 6 and the SDC's set_max_delay (with cal_flow) are not built yet and stand on the pending list.
+   * - R7
+     - With FS at 1400 ps and a 5 ps replica offset +700 ps reads 695 ps, at ff_hot +600 ps reads +550 ps, and a stopped clk_b reads +FS/2, all without a warning.
+     - serious
+     - FS of 1415 to 1433 ps at tt, a sticky overrange flag after 8 cycles at code 0 or 7, and each die's range given as full_scale/2 in the datasheet.
+     - ``emetra_cal`` has the overrange flag. Its set and clear checks in cal_bench, the model runs at +700 ps and at ff_hot, and the stopped-clk_b run are not built yet and stand on the pending list.
+   * - R8
+     - The replica is not calibrated and its offset is 3.24 sigma_h, so a 2.5 % sigma fails 30 ps often, while below the count step the sort can't work.
+     - serious
+     - Both edges of ring_div are counted, halving the step. Rising-edge sigma_h 0.7 to 1.5 % at tt. A zero-offset step as a later mode.
+     - ``emetra_cal`` counts both edges with a window synchronised on each edge, so the two counts split a period. Row ``skew_p300_mismatch`` runs two seeds. The array run printing sigma_h beside the count step comes with the model.
+   * - R9
+     - range_tt and quantization_tt leave FS a window of 1400 to 1433.6 ps, and one count of the all-bypassed window moved FS by 8.2 ps.
+     - serious
+     - FS aimed at 1415 to 1433 ps, both edges counted, the budget kept per corner.
+     - Rows ``range_tt`` and ``quantization_tt`` from the loop benches. Built. The sweep of the ring_div start phase comes with cal_bench, and the ss_cold error terms go in the design notes once ss_cold closes.
+   * - R10
+     - One loop run of about 650 MOSFETs over 2.72 us took 15 CPU minutes with 15 separate ring runs, so nine runs needed two waves on 8 cores.
+     - serious
+     - One ring transient stepping through the 15 settings, two mismatch samples, at most 12 minutes for one loop run, 1,024 cycles per INL point in the model.
+     - Each loop bench prints ``cpu_minutes``, and the CPU time of every bench from the CI run is kept in the design notes. Built.
+   * - R11
+     - FS at ff_hot is about 1000 ps, so a +/-500 ps INL sweep reaches the range end and measures overload.
+     - serious
+     - The INL rows hold at tt and ss_cold. The datasheet gives ff_hot's range and INL over its own range.
+     - The model's ff_hot sweep as a make target comes with the model.
+   * - R12
+     - A die calibrated at -40 C and run at 100 C reads +300 ps as 320 to 335 ps.
+     - minor
+     - A recal input that re-enters ring mode through the held-PFD sequence, and datasheet guidance on when to use it.
+     - ``emetra_cal`` returns to calibration on recal. The recalibration checks in cal_bench and the model are not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - S1
+     - The plan gave neither the idle level of ring_return nor the phase of ring_en. Raised 0.5 ns after the rising edge that is still inside the line, ring_en lets a second edge in when the return releases a low output (two pulses, N doubles), and lets none circulate when it idles high and the edge leaves first.
+     - serious
+     - ring_en is registered on the falling edge of clk_a, and ring_return holds its output low while ring_en is low. The release to high is then the one rising edge that enters, because no rising edge of clk_a is in the line from 3.5 ns after the rising edge to the next one.
+     - Bench ``ring_div`` stops and restarts the ring with clk_a running at both temperature ends of every corner, and own row ``s1_one_pulse`` compares the ring period with the single-pulse expectation from an open copy. The loop benches start the ring the same way.
+   * - S2
+     - The start-up row measured settling to the final value of the same ramp, so a reference stuck at zero current settles onto its leakage at once and passes.
+     - serious
+     - The band is taken around the intended operating current, found by a separate operating point with the self-biased loop forced into its conducting state, and the measure fails when the ramp never reaches it.
+     - Bench ``bias_startup`` at every corner. Built.

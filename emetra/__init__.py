@@ -1,0 +1,1 @@
+"""Emetra measurement and flow helpers."""

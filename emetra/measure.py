@@ -1,0 +1,107 @@
+"""Emetra measurements on simulated waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that can't give the figure asked for."""
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file whose vectors share one time axis.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns. Returns the time and a dict of the named vectors.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise MeasureError(
+            f"{path}: expected {2 * len(columns)} columns and some rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def crossings(time, volts, level, edge):
+    """Times at which volts crosses level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"unknown edge {edge!r}")
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if edge == "rise":
+        index = index[rising]
+    elif edge == "fall":
+        index = index[~rising]
+    v0, v1 = volts[index], volts[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ring_period(time, line_out, level, start, stop, periods_needed=3):
+    """Ring period from the rising edges at the line's output between start and stop."""
+    edges = crossings(time, line_out, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < periods_needed + 1:
+        raise MeasureError(
+            f"only {len(edges)} rising edges of the ring between {start:.4e} and {stop:.4e} s")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def sample_codes(time, outputs, level, sample_times):
+    """Comparator code (number of ones) at each sample time."""
+    if len(outputs) != 7:
+        raise MeasureError(f"expected 7 comparator outputs, got {len(outputs)}")
+    if len(sample_times) == 0:
+        raise MeasureError("no sample times")
+    if sample_times[0] < time[0] or sample_times[-1] > time[-1]:
+        raise MeasureError("a sample time lies outside the waveform")
+    codes = np.zeros(len(sample_times), dtype=int)
+    for volts in outputs:
+        values = np.interp(sample_times, time, volts)
+        undecided = np.abs(values - level) < 0.25 * level
+        if np.any(undecided):
+            raise MeasureError(
+                f"a comparator output is between the rails at {sample_times[np.argmax(undecided)]:.4e} s")
+        codes += values > level
+    return codes
+
+
+def skew_from_codes(codes, full_scale_ps):
+    """Skew t_B - t_A read from the code stream and the calibrated full scale."""
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise MeasureError("no codes")
+    if np.any((codes < 0) | (codes > 7)):
+        raise MeasureError("a code lies outside 0 to 7")
+    if not full_scale_ps > 0:
+        raise MeasureError(f"full scale {full_scale_ps} is not positive")
+    return (codes.mean() - 3.5) * full_scale_ps / 7.0
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply, from its ngspice branch current.
+
+    ngspice counts a source's current positive from its plus node through the
+    source, so a supply that delivers power shows a negative current.
+    """
+    if not stop > start:
+        raise MeasureError("the power window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the power window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    energy = -volts * np.trapezoid(values, grid)
+    power = energy / (stop - start)
+    if not math.isfinite(power) or power <= 0:
+        raise MeasureError(f"supply power {power} W is not positive: check the current's sign")
+    return power
