@@ -36,7 +36,7 @@ signoff:
 
 # Run the loop at typical and print the skew it reads
 loop:
-	signoff sim signoff/emetra.toml loop_p300 --corner tt
+	signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0
 
 # Calibrate on a stored set of ring periods
 cal: build/rtl/cal_ring_tb.vvp

@@ -23,10 +23,11 @@ CLOCK_DELAY_NS = 5.0
 STEP_PS = 10
 MAX_STEP_PS = 500
 
-# Loosen the Newton tolerance: the loop steps are set by convergence, not by truncation error
-SIMULATOR_OPTIONS = ".option reltol=2e-3"
+# Tighten the ring's step control: at default tolerances the ring pulse died after two laps
+RING_OPTIONS = ".option reltol=1e-4 trtol=1"
+LOOP_OPTIONS = "* default tolerances: the loop's steps are set by convergence"
 JUDGED_CYCLES = 128
-RING_CYCLES = 2
+RING_CYCLES = 3
 
 # Mapping delay from q to en at each corner, the budget of the logic path
 MAP_DELAY_PS = {"tt": 1500, "ss": 3000, "ff": 1000}
@@ -152,7 +153,7 @@ def ring_deck(env):
         "xpfd a_d 0 vdd up up_b dn dn_b vdd 0 pfd",
         "xstrobe a_d strobe vdd 0 emetra_strobe",
         "cstrobe strobe 0 40f",
-        SIMULATOR_OPTIONS,
+        RING_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {STEP_PS}p {stop:.1f}n 0 {MAX_STEP_PS}p",
@@ -233,10 +234,11 @@ def loop_deck(env, skew_ps, stop_ns):
         buffers,
         "* Core",
         f"xcore clk_a clk_b ring_en hold int_reset {enables} trim0 trim1 trim2 {comparators} ring_div vdd 0 emetra_core",
-        SIMULATOR_OPTIONS,
+        LOOP_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {STEP_PS}p {stop_ns:.1f}n 0 {MAX_STEP_PS}p",
+        "rusage all",
         "wrdata supply.dat i(vdd) i(vdl) v(ready) v(ring_en) v(ring_div) v(xcore.up) v(xcore.dn)",
         "linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)",
         "wrdata codes.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)",

@@ -41,12 +41,33 @@ xmnc_t0 ns bias_nc sn_t0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 xmnc_t1 ns bias_nc sn_t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnc_t2 ns bias_nc sn_t2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
+* Drive the pfet switches, falling fast and rising slowly
+* Make before break: with both pfet switches off, ps charges toward vdd and dumps into out
+xdpo1p pon_b up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpo1n pon_b up_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdpo2p gate_up_out pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdpo2n gate_up_out pon_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpd1p pdum_b up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpd1n pdum_b up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdpd2p gate_up_dum pdum_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdpd2n gate_up_dum pdum_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Drive the nfet switches, rising fast and falling slowly
+xdno1p non_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdno1n non_b dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdno2p gate_dn_out non_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdno2n gate_dn_out non_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnd1p ndum_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnd1n ndum_b dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnd2p gate_dn_dum ndum_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnd2n gate_dn_dum ndum_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Steer both currents to out or to the dummy node
 * Wide switches: under 0.1 V drop at 275 uA and 1.62 V
-xmup_out ps up_b out vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmup_dum ps up dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmdn_out ns dn out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdn_dum ns dn_b dummy vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmup_out ps gate_up_out out vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmup_dum ps gate_up_dum dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmdn_out ns gate_dn_out out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdn_dum ns gate_dn_dum dummy vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Hold the dummy node near VDD/2
 * A local divider leaves the quantizer's vcm loaded by gates only. The capacitor takes one pulse with 40 mV of ripple.
@@ -103,4 +124,12 @@ cw16 trim_b0 vss 1f
 cw17 trim_b1 vss 1f
 cw18 trim_b2 vss 1f
 cw19 dummy vss 2f
+cw20 pon_b vss 0.5f
+cw21 pdum_b vss 0.5f
+cw22 non_b vss 0.5f
+cw23 ndum_b vss 0.5f
+cw24 gate_up_out vss 2f
+cw25 gate_up_dum vss 2f
+cw26 gate_dn_out vss 1f
+cw27 gate_dn_dum vss 1f
 .ends charge_pump

@@ -6,6 +6,9 @@ Each design failure met while building Emetra is kept here with its cause and fi
 Delay line
 ----------
 
+Additivity of the first half-cell
+   The first half-cell put the next cell's bypass gate pair on the previous cell's output, so that output's load depended on the next cell's enable, and r1 read 2.41 ps and a code-5 mapping 6.30 ps. The input of each half-cell now drives only one buffer inverter, which feeds both the delay pair and the bypass. r1 is 0.75 ps and code 5 is 1.74 ps at tt. What is left comes from the delayed and the bypass drivers giving different edges, with opposite signs for cells 6 and 13, so sizing the delayed driver alone can't null it (a sweep moved r1 from -0.95 to +0.9 ps).
+
 Inline size comments changed devices
    A size comment written after a device on the same line (``$ ...``) silently changed the device, and the increment read 118 ps with it and 96 ps without. Size comments now stand on their own line above the device.
 
@@ -38,6 +41,12 @@ Start-up pull-down stalled the solver
 
 OTA phase margin
    Going to L 1 raised the gain from 55.8 to 68 dB but cut the phase margin to 48 degrees with a large second-stage gate. The second stage is at L 0.5 and the nulling resistor is about 4 kohm now, for 78 degrees at tt and 64.5 at ff_hot.
+
+Pump switches both off at each edge
+   With the PFD's up and up_b driving the pfet switches directly, both switches were off for an inverter delay at each edge, so the cascode node ps charged toward vdd and dumped into out. A pulse of zero width then delivered 13 fC, and the first 16-cycle loop read +300 ps as 392 ps. The pump now drives each switch through its own two inverters, which turn a pfet switch on fast and off slowly (an nfet switch the same way round), so one switch of each pair is always on. Zero width then gives -0.9 fC.
+
+Pump current droops with the dummy node
+   The dummy node is held by a 43 kohm divider and a 1 pF capacitor, so it sags by up to 80 mV during a long pulse, and the cascode nodes share that charge with out when the steering changes. Extra width delivers 164 to 186 uA up and 125 to 142 uA down against 196 uA at DC. A 4.3 kohm divider with 3 pF made both sides 180 to 218 uA but moved the zero-width charge to -5 fC, so it was not taken. A follower that holds the dummy node at V(out) is the fix still to be built.
 
 Quantizer and phase detector
 ----------------------------
