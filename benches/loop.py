@@ -153,6 +153,8 @@ def ring_deck(env):
         "xpfd a_d 0 vdd up up_b dn dn_b vdd 0 pfd",
         "xstrobe a_d strobe vdd 0 emetra_strobe",
         "cstrobe strobe 0 40f",
+        "* Keep only what is measured",
+        ".save v(a_d) v(ring_div)",
         RING_OPTIONS,
         ".control",
         "set num_threads=1",
@@ -234,6 +236,9 @@ def loop_deck(env, skew_ps, stop_ns):
         buffers,
         "* Core",
         f"xcore clk_a clk_b ring_en hold int_reset {enables} trim0 trim1 trim2 {comparators} ring_div vdd 0 emetra_core",
+        "* Keep only what is measured: every vector of a whole run does not fit eight runs in memory",
+        ".save i(vdd) i(vdl) v(ready) v(ring_en) v(ring_div) v(xcore.up) v(xcore.dn) "
+        + " ".join(f"v(q{bit})" for bit in range(7)),
         LOOP_OPTIONS,
         ".control",
         "set num_threads=1",

@@ -19,7 +19,7 @@ First review
      - With a TG bypass and no driver between half-cells, a run of bypassed cells is an RC ladder, so single-cell increments depend on position (45 to 100 ps) and a scattered code-5 mapping is 31 to 148 ps longer than the sum of its increments.
      - fatal
      - A restoring buffer after each half-cell's selection, so no two TGs are in series. D(S) - D(none) equals the sum of single increments within 1 ps.
-     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Built. The same rows at the other corners are not run yet.
+     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Built, and both still missed (0.75 and 1.74 ps), so they stand on the pending list. The same rows at the other corners are not run yet.
    * - R2
      - The ring times both edges while the loop uses only the rising one. Rise and fall increments are nearly independent under mismatch, so sorting on their mean gives an inl_ratio of 0.73 against the limit of 0.6.
      - serious
@@ -34,7 +34,7 @@ First review
      - In ring mode A_d runs at 220 to 800 MHz against B_d at 50 MHz, so the pump drives the integrator to a rail, and at the handover UP is already set, which costs the first reading 11 to 35 ps.
      - serious
      - A hold input keeps both PFD flip-flops reset while ring_en or int_reset is high. Handover order: en takes the mapping with hold high, ring_en falls, two cycles pass, hold and int_reset fall on a falling clk edge, ready rises four cycles later. The reset switch uses lvt devices.
-     - The loop benches start in ring mode and run the handover of ``emetra_handover`` in d_cosim before the 128 judged cycles, which start at the first rising edge after ready. Own rows ``r4_ring_mode_ran`` and ``r4_pump_held`` on both loop benches. Built. The check of hold against ring_en over a whole calibration comes with cal_bench.
+     - The loop benches start in ring mode and run the handover of ``emetra_handover`` in d_cosim before the 128 judged cycles, which start at the first rising edge after ready. Own rows ``r4_ring_mode_ran`` (divided-ring edges in ring mode) and ``r4_pump_held`` (UP or DN time while the ring runs) on the +300 ps loop bench at every corner. Built. The check of hold against ring_en over a whole calibration comes with cal_bench.
    * - R5
      - At 1.62 V the low taps lie at 0.45 to 0.65 V, below what an nfet_01v8 pair needs at ss and -40 C, so those comparators decide tens of ns late.
      - serious
@@ -64,7 +64,7 @@ First review
      - One loop run of about 650 MOSFETs over 2.72 us took 15 CPU minutes with 15 separate ring runs, so nine runs needed two waves on 8 cores.
      - serious
      - One ring transient stepping through the 15 settings, two mismatch samples, at most 12 minutes for one loop run, 1,024 cycles per INL point in the model.
-     - Each loop bench prints ``cpu_minutes``, and the CPU time of every bench from the CI run is kept in the design notes. Built.
+     - Each loop bench prints ``cpu_minutes``, and the CPU time of every bench from the CI run is kept in the design notes. Built, and the 12-minute budget is missed by a wide margin (see the design notes), so it stands on the pending list.
    * - R11
      - FS at ff_hot is about 1000 ps, so a +/-500 ps INL sweep reaches the range end and measures overload.
      - serious
