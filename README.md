@@ -32,7 +32,23 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/emetra.toml` in the CI run of commit b4e1e71, except where the run column names a `signoff sim` run of the same schematics. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| Skew error at +300 ps, loop on transistors | 30 ps | 44.8 ps | not finished when this was written | 232 ps | CI run, loop_p300 | not met, pending |
+| Skew error at -300 ps, loop on transistors | 30 ps | 51.7 ps | not finished when this was written | 302 ps | CI run, loop_m300 | not met, pending |
+| Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 207 and 331 ps | | | CI run, loop_p300 | not met, pending |
+| Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | CI run, loop_p300 | met |
+| Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | CI run, loop_p300 | met |
+| Power while converting | at most 3 mW | 1.45 mW | | | CI run, loop_p300 | met |
+| OTA DC gain in the integrator loop | at least 55 dB | 61.1 dB | 61.2 dB | 57.1 dB | signoff sim ota_loop | met |
+| Integrator loop phase margin | at least 55 deg | 78.1 deg | 94.5 deg | 64.5 deg | signoff sim ota_loop | met |
+| Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | signoff sim bias_startup | met |
+| Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | signoff sim ring_div | met |
+| Model against transistors at +300 ps | 10 ps | | | | model not built | pending |
+
+The calibrated full scale was 1417.0 ps at tt (trim 4) and 1064.1 ps at ff_hot (trim 7) in the same CI run. A loop run took 67 to 71 CPU minutes there.
 
 ## Running it
 
