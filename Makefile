@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/emetra_map.sv rtl/emetra_handover.sv rtl/emetra_cal.sv
 
-.PHONY: all build rtl test unit signoff loop cal clean
+.PHONY: all build rtl test unit signoff loop clean
 
 all: build
 
@@ -37,10 +37,6 @@ signoff:
 # Run the loop at typical and print the skew it reads
 loop:
 	signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0
-
-# Calibrate on a stored set of ring periods
-cal: build/rtl/cal_ring_tb.vvp
-	vvp -n $< +periods=tests/cases/ring_periods_tt.txt
 
 clean:
 	rm -rf build spec
