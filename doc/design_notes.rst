@@ -79,7 +79,7 @@ Loop reads about 48 ps high at tt
    In the CI run of commit b4e1e71 (``signoff run``, schematic, 128 judged cycles) the loop read +300 ps as 344.8 ps and -300 ps as -248.3 ps at tt, so both read about 48 ps high. A pump bench with the PFD in front and out held at VCM gave -0.9 fC for zero lead, +36 fC for a 200 ps lead of A and -29 fC for a 200 ps lead of B, so the down side delivers about a quarter less charge for the same extra width. The loop then settles with B leading, which adds delay to A and raises the code. The dummy node's sag (previous note) is the suspected cause, and a follower holding the dummy node at V(out) is the fix to try first.
 
 Loop at ff_hot and under mismatch
-   In the same run the loop sat at code 7 for all 128 cycles at +300 ps on ff_hot, and read -300 ps as +2.4 ps, so ff_hot reads about 300 ps high. The two mismatch seeds read +300 ps as 507 and 631 ps (mean codes 6.02 and 6.56). Neither cause is diagnosed yet. ff_hot also has the pump's 5.9 % up and down mismatch from the bias block's pfet replica.
+   In the same run the loop sat at code 7 for all 128 cycles at +300 ps on ff_hot, and read -300 ps as +2.4 ps, so ff_hot reads about 300 ps high. The two mismatch seeds read +300 ps as 507 and 631 ps (mean codes 6.02 and 6.56). At ss_cold (trim 1) both signs read about 33 ps low (+300 ps as 266.6 ps, -300 ps as -332.6 ps). None of these causes is diagnosed yet. ff_hot also has the pump's 5.9 % up and down mismatch from the bias block's pfet replica.
 
 CPU time
-   One loop run (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.
+   One loop run (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.

@@ -36,8 +36,8 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| Skew error at +300 ps, loop on transistors | 30 ps | 44.8 ps | not finished when this was written | 232 ps | CI run, loop_p300 | not met, pending |
-| Skew error at -300 ps, loop on transistors | 30 ps | 51.7 ps | not finished when this was written | 302 ps | CI run, loop_m300 | not met, pending |
+| Skew error at +300 ps, loop on transistors | 30 ps | 44.8 ps | 33.4 ps | 232 ps | CI run, loop_p300 | not met, pending |
+| Skew error at -300 ps, loop on transistors | 30 ps | 51.7 ps | 32.6 ps | 302 ps | CI run, loop_m300 | not met, pending |
 | Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 207 and 331 ps | | | CI run, loop_p300 | not met, pending |
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | CI run, loop_p300 | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | CI run, loop_p300 | met |
@@ -48,7 +48,7 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | signoff sim ring_div | met |
 | Model against transistors at +300 ps | 10 ps | | | | model not built | pending |
 
-The calibrated full scale was 1417.0 ps at tt (trim 4) and 1064.1 ps at ff_hot (trim 7) in the same CI run. A loop run took 67 to 71 CPU minutes there.
+The calibrated full scale was 1417.0 ps at tt (trim 4) 1064.1 ps at ff_hot (trim 7) and 2191.3 ps at ss_cold (trim 1) in the same CI run, whose last line was SIGNOFF FAIL because these skew rows were not on the pending list yet. A loop run took 67 to 79 CPU minutes there.
 
 ## Running it
 
