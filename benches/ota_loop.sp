@@ -1,9 +1,7 @@
 * Emetra OTA loop stability
 
-* Supply and ladder midpoint
+* Supply and parked logic levels
 vdd vdd 0 {vdd}
-xrv1 vdd vcm 0 sky130_fd_pr__res_high_po w=0.35 l=40
-xrv2 vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=40
 rlo 0 lo 1k
 rhi vdd hi 1k
 
@@ -15,7 +13,9 @@ xbias2 ibias_ota2 ibias_cp2 bias_p2 bias_pc2 bias_n2 bias_nc2 vdd 0 bias
 * Integrate: reset open
 * Break the loop at the inverting gate, which loads the summing node by a few fF against 0.5 pF.
 * The inductors close the DC loop for the operating point and open it above a few hertz.
-xotai vcm inn_i out_i ibias_ota vdd 0 ota
+xotai vcm_i inn_i out_i ibias_ota vdd_ota 0 ota
+* Measure the OTA's own supply current, its reference included
+vota vdd vdd_ota 0
 lbrk_i sum_i inn_i 1e12
 cbrk_i ac_i inn_i 1
 vac_i ac_i 0 dc 0 ac 1
@@ -31,20 +31,20 @@ cws_i sum_i 0 5f
 cwo_i out_i 0 10f
 * Park the pump on the summing node, trim 4
 xcp_i lo hi lo hi lo lo hi sum_i bias_p bias_pc bias_n bias_nc ibias_cp vdd 0 charge_pump
-* Load with seven comparator inputs and the wire to them
-xq0_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq1_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq2_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq3_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq4_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq5_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq6_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwq_i out_i 0 20f
+* Hold the strobe low through a kit inverter, sized as the core's strobe driver
+xstb_p_i clk_i vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstb_n_i clk_i vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Load with the quantizer in track, its ladder midpoint as vcm
+xquant_i out_i clk_i q0_i q1_i q2_i q3_i q4_i q5_i q6_i vcm_i vdd 0 quantizer
+* Wire estimates of the core
+csum_i sum_i 0 5f
+cvint_i out_i 0 10f
+cclk_i clk_i 0 10f
 
 * Reset: the OTA is a follower
 * Break the loop at the inverting gate, which loads the summing node by a few fF against 0.5 pF.
 * The inductors close the DC loop for the operating point and open it above a few hertz.
-xotar vcm inn_r out_r ibias_ota2 vdd 0 ota
+xotar vcm_r inn_r out_r ibias_ota2 vdd 0 ota
 lbrk_r sum_r inn_r 1e12
 cbrk_r ac_r inn_r 1
 vac_r ac_r 0 dc 0 ac 1
@@ -60,18 +60,26 @@ cws_r sum_r 0 5f
 cwo_r out_r 0 10f
 * Park the pump on the summing node, trim 4
 xcp_r lo hi lo hi lo lo hi sum_r bias_p2 bias_pc2 bias_n2 bias_nc2 ibias_cp2 vdd 0 charge_pump
-* Load with seven comparator inputs and the wire to them
-xq0_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq1_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq2_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq3_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq4_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq5_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq6_r 0 out_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwq_r out_r 0 20f
+* Hold the strobe low through a kit inverter, sized as the core's strobe driver
+xstb_p_r clk_r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstb_n_r clk_r vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Load with the quantizer in track, its ladder midpoint as vcm
+xquant_r out_r clk_r q0_r q1_r q2_r q3_r q4_r q5_r q6_r vcm_r vdd 0 quantizer
+* Wire estimates of the core
+csum_r sum_r 0 5f
+cvint_r out_r 0 10f
+cclk_r clk_r 0 10f
 
 .control
 set num_threads=1
+
+* Read the OTA's supply current and systematic offset
+op
+let ota_current_ua = i(vota)*1e6
+let ota_power_mw = i(vota)*v(vdd)*1e3
+let offset_mv = (v(sum_i)-v(vcm_i))*1e3
+print ota_current_ua ota_power_mw offset_mv
+
 ac dec 40 100 10g
 
 * Form loop gains
@@ -88,6 +96,7 @@ let gain = db(v(out_i)/v(inn_i))
 meas ac dc_gain_db find gain at=100
 meas ac ugf_mhz find fmhz when mag_i=0
 meas ac phase_margin_deg find margin_i when mag_i=0
+meas ac reset_ugf_mhz find fmhz when mag_r=0
 meas ac reset_phase_margin_deg find margin_r when mag_r=0
 .endc
 

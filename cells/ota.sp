@@ -14,13 +14,14 @@ xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xm5 tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Second stage
-* W 24 L 0.5: light load on o1, about six times xm4
+* W 24 L 0.5 at 16 times nb in xm7: o1 sits level with d1, which holds the systematic offset to about 0.3 mV
 xm6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Compensate
-xrz o1 cz vss sky130_fd_pr__res_high_po w=0.35 l=3.5
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* About 3.5 kohm and 0.46 pF: the zero sits near the crossover with the quantizer's 350 fF in track
+xrz o1 cz vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Wire estimates
 cw1 d1 vss 1f

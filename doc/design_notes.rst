@@ -42,6 +42,38 @@ Start-up pull-down stalled the solver
 OTA phase margin
    Going to L 1 raised the gain from 55.8 to 68 dB but cut the phase margin to 48 degrees with a large second-stage gate. The second stage is at L 0.5 and the nulling resistor is about 4 kohm now, for 78 degrees at tt and 64.5 at ff_hot.
 
+OTA phase margin with the quantizer's load
+   The stability bench loaded V_int with seven nfet gates and 20 fF, about 50 fF, but the quantizer tracks V_int while its strobe is low through lvt pass gates onto a 50 fF holding capacitor in each comparator, so the OTA drives about 350 fF more while it integrates. The bench also took the OTA's vcm from its own undecoupled divider of two 41 kohm resistors, where the core uses the quantizer's ladder midpoint with its 1.25 pF. ota_loop now loads both copies, integrating and in reset, with a quantizer in track whose strobe is held low by a kit inverter, and takes vcm from that quantizer's ladder.
+
+   With this load the first OTA had 69.5 degrees of phase margin at tt, 98.8 at ss_cold and 59.4 at ff_hot, and 56.4 in reset at ff_hot (``signoff sim`` of ota_loop, schematic). At ff and -40 C the reset margin was 55.1 degrees. A copy of ota_loop that kept the old divider as vcm read 11 to 14 degrees less (58.9 at tt, 46.3 at ff_hot, 43.9 in reset at ff_hot). That OTA also had a systematic offset of 1.68 mV at ff_hot and 0.91 mV at tt, because o1 sat 30 to 70 mV above d1, so the summing node never came back within 1 mV of VCM at ff_hot.
+
+   The Miller capacitor is now 15 by 15 um (0.46 pF at tt, was 0.30 pF) and the nulling resistor L 2.5 (3.5 kohm at tt, was 4.4 kohm). The second-stage sink xm7 is W 32 (was 24), so the second stage runs at 16 times nb, and xm6 stays at W 24 L 0.5, which puts o1 level with d1. The OTA draws 317 uA at tt, 0.571 mW against its 0.7 mW budget (was 256 uA). ``signoff sim`` of ota_loop gives (schematic):
+
+   ===========  =======  =======  ======================  ==============  ========
+   Corner       Gain     UGF      Margin, integrating     Margin, reset   Offset
+   ===========  =======  =======  ======================  ==============  ========
+   tt           60.8 dB  140 MHz  88.4 deg                86.2 deg        -0.05 mV
+   ss_cold      60.6 dB  160 MHz  111.1 deg               110.6 deg       -0.30 mV
+   ff_hot       58.4 dB  117 MHz  77.2 deg                74.6 deg        0.06 mV
+   ss, 125 C    59.6 dB  75 MHz   88.9 deg                87.2 deg        -0.30 mV
+   ff, -40 C    61.4 dB  250 MHz  82.8 deg                79.6 deg        0.12 mV
+   ===========  =======  =======  ======================  ==============  ========
+
+   At ss_cold the resistor is high and gm6 is large, so the zero lies below the crossover and the margin reads above 90 degrees. A copy of ota_loop with 100 fF more on each summing node, for a change in the pump's output capacitance, gave 67.6 degrees in reset at ff_hot, the worst case. With the Miller capacitor at a tenth (the planted fault) the margins are 8.9, 38.2 and -1.9 degrees at tt, ss_cold and ff_hot.
+
+   A unit pulse was checked once with a transient deck of the bias block, the integrator, the pump at trim 4 and the quantizer in track (schematic, ngspice at the sign-off corners, not kept as a bench). UP alone was driven through kit inverters for 200 ps and, because 200 ps of UP delivers only 21 to 31 fC from this pump, also for 350 ps, which delivers the 40 fC of a unit. The first dip of the summing node, from the switch gate, is at most 55 mV (ff_hot).
+
+   =======  ========  =======  ========  ====================  ======================
+   Corner   UP        Charge   Peak      Offset 15 ns later    Within 1 mV of VCM by
+   =======  ========  =======  ========  ====================  ======================
+   tt       200 ps    23.7 fC  74.4 mV   -0.02 mV              5.4 ns
+   ss_cold  200 ps    21.5 fC  78.7 mV   -0.27 mV              5.8 ns
+   ff_hot   200 ps    31.2 fC  102.3 mV  0.12 mV               3.8 ns
+   tt       350 ps    41.1 fC  102.6 mV  0.00 mV               6.2 ns
+   ss_cold  350 ps    42.4 fC  119.1 mV  -0.22 mV              7.3 ns
+   ff_hot   350 ps    44.9 fC  130.0 mV  0.14 mV               4.0 ns
+   =======  ========  =======  ========  ====================  ======================
+
 Pump switches both off at each edge
    With the PFD's up and up_b driving the pfet switches directly, both switches were off for an inverter delay at each edge, so the cascode node ps charged toward vdd and dumped into out. A pulse of zero width then delivered 13 fC, and the first 16-cycle loop read +300 ps as 392 ps. The pump now drives each switch through its own two inverters, which turn a pfet switch on fast and off slowly (an nfet switch the same way round), so one switch of each pair is always on. Zero width then gives -0.9 fC.
 

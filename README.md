@@ -32,7 +32,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/emetra.toml` in the CI run of commit b4e1e71, except where the run column names a `signoff sim` run of the same schematics. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/emetra.toml` in the CI run of commit b4e1e71, except where the run column names a `signoff sim` run. The OTA's compensation and second stage changed after that CI run, so the loop rows still come from the earlier OTA, which drew about 60 uA less. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,9 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | CI run, loop_p300 | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | CI run, loop_p300 | met |
 | Power while converting | at most 3 mW | 1.45 mW | | | CI run, loop_p300 | met |
-| OTA DC gain in the integrator loop | at least 55 dB | 61.1 dB | 61.2 dB | 57.1 dB | signoff sim ota_loop | met |
-| Integrator loop phase margin | at least 55 deg | 78.1 deg | 94.5 deg | 64.5 deg | signoff sim ota_loop | met |
+| OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | signoff sim ota_loop | met |
+| Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 88.4 deg | 111.1 deg | 77.2 deg | signoff sim ota_loop | met |
+| Phase margin in reset, OTA as a follower | at least 55 deg | 86.2 deg | 110.6 deg | 74.6 deg | signoff sim ota_loop | met |
 | Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | signoff sim bias_startup | met |
 | Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | signoff sim ring_div | met |
 | Model against transistors at +300 ps | 10 ps | | | | model not built | pending |
