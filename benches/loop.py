@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from emetra import measure  # noqa: E402
+from emetra import measure, spice_log  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -24,8 +24,10 @@ STEP_PS = 10
 MAX_STEP_PS = 500
 
 # Tighten the ring's step control: at default tolerances the ring pulse died after two laps
-RING_OPTIONS = ".option reltol=1e-4 trtol=1"
-LOOP_OPTIONS = "* default tolerances: the loop's steps are set by convergence"
+RING_OPTIONS = ".options klu reltol=1e-4 trtol=1"
+
+# ngspice holds trtol at 1 in a deck with XSPICE devices and keeps the default reltol here
+LOOP_OPTIONS = ".options klu"
 JUDGED_CYCLES = 128
 RING_CYCLES = 3
 
@@ -40,6 +42,14 @@ set ngbehavior=hsa
 
 RTL = ["rtl/emetra_map.sv", "rtl/emetra_handover.sv"]
 
+# Vectors of the loop transient besides the comparators, and their names in loop.dat
+LOOP_VECTORS = ["i(vdd)", "v(ready)", "v(ring_en)", "v(ring_div)", "v(xcore.up)", "v(xcore.dn)",
+                "v(xcore.a_d)", "v(xcore.b_d)", "v(xcore.vint)"]
+LOOP_COLUMNS = ["i_vdd", "ready", "ring_en", "ring_div", "up", "dn", "a_d", "b_d", "vint"]
+
+# Sample V_int this long before A_d falls, ahead of the comparators' kickback
+VINT_LEAD_S = 50e-12
+
 
 class BenchError(Exception):
     """A step of the bench that failed, so no figure may be printed."""
@@ -49,20 +59,40 @@ def progress(text):
     print(f"loop: {text}", flush=True)
 
 
-def run(command, log_path, cwd):
-    """Run a tool, keep its output in a log, and fail on a non-zero exit."""
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(command, log_path, cwd, transient=False):
+    """Run a tool, keep its output in a log, and fail on a non-zero exit.
+
+    With transient set, the log must also show that ngspice solved the
+    operating point the transient starts from. Returns the log's text and
+    the tool's CPU seconds.
+    """
+    start = child_cpu_seconds()
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
+    seconds = child_cpu_seconds() - start
+    text = spice_log.read_log(log_path)
+
+    # Name a failed operating point before the exit code, which ngspice may also set
+    if transient:
+        try:
+            method = spice_log.operating_point(text)
+        except spice_log.LogError as error:
+            raise BenchError(f"operating point of {log_path}: {error}") from error
+        progress(f"{log_path}: operating point by {method}")
     if result.returncode != 0:
         raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {log_path}")
-    text = Path(log_path).read_text(errors="replace")
     for line in text.splitlines():
         # The Icarus shim reports logic running a few ps ahead of a rejected analog step, and goes on
         if "time reversal" in line and "Icarus Shim" in line:
             continue
         if line.lower().startswith("error") or "simulation interrupted" in line.lower():
             raise BenchError(f"{command[0]} reported: {line.strip()} (see {log_path})")
-    return text
+    return text, seconds
 
 
 def supply_lines(vdd):
@@ -159,6 +189,7 @@ def ring_deck(env):
         ".control",
         "set num_threads=1",
         f"tran {STEP_PS}p {stop:.1f}n 0 {MAX_STEP_PS}p",
+        "rusage all",
         "wrdata ring.dat v(a_d) v(ring_div)",
         ".endc",
         ".end",
@@ -170,13 +201,13 @@ def measure_ring(env):
     deck, windows = ring_deck(env)
     Path("ring.sp").write_text(deck)
     progress("running the ring transient through 15 settings")
-    run(["ngspice", "-b", "ring.sp"], "ring.log", os.getcwd())
+    _, seconds = run(["ngspice", "-b", "ring.sp"], "ring.log", os.getcwd(), transient=True)
     time, vectors = measure.read_table("ring.dat", ["a_d", "ring_div"])
     level = env["vdd"] / 2
     periods = [measure.ring_period(time, vectors["a_d"], level,
                                    window["measure_from"] * 1e-9, window["measure_to"] * 1e-9)
                for window in windows]
-    return [period * 1e12 for period in periods]
+    return [period * 1e12 for period in periods], seconds
 
 
 def calibrate(periods_ps):
@@ -184,8 +215,9 @@ def calibrate(periods_ps):
     Path("periods.txt").write_text("".join(f"{period:.4f}\n" for period in periods_ps))
     sources = [str(ROOT / name) for name in RTL + ["rtl/emetra_cal.sv", "tb/cal_ring_tb.sv"]]
     progress("calibrating in Icarus on the ring periods")
-    run(["iverilog", "-g2012", "-o", "cal.vvp", "-s", "cal_ring_tb"] + sources, "cal_build.log", os.getcwd())
-    text = run(["vvp", "-n", "cal.vvp", "+periods=periods.txt"], "cal.log", os.getcwd())
+    _, build_seconds = run(["iverilog", "-g2012", "-o", "cal.vvp", "-s", "cal_ring_tb"] + sources,
+                           "cal_build.log", os.getcwd())
+    text, run_seconds = run(["vvp", "-n", "cal.vvp", "+periods=periods.txt"], "cal.log", os.getcwd())
     slots, scale, trim = {}, None, None
     for line in text.splitlines():
         words = line.split()
@@ -201,7 +233,7 @@ def calibrate(periods_ps):
         raise BenchError(f"the mapping is not seven pairs: {slots}")
     if not 0 < scale < 6553.5:
         raise BenchError(f"the calibration gave a full scale of {scale} ps")
-    return slots, scale, trim
+    return slots, scale, trim, build_seconds + run_seconds
 
 
 def loop_deck(env, skew_ps, stop_ns):
@@ -237,14 +269,13 @@ def loop_deck(env, skew_ps, stop_ns):
         "* Core",
         f"xcore clk_a clk_b ring_en hold int_reset {enables} trim0 trim1 trim2 {comparators} ring_div vdd 0 emetra_core",
         "* Keep only what is measured: every vector of a whole run does not fit eight runs in memory",
-        ".save i(vdd) i(vdl) v(ready) v(ring_en) v(ring_div) v(xcore.up) v(xcore.dn) "
-        + " ".join(f"v(q{bit})" for bit in range(7)),
+        f".save {' '.join(LOOP_VECTORS)} " + " ".join(f"v(q{bit})" for bit in range(7)),
         LOOP_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {STEP_PS}p {stop_ns:.1f}n 0 {MAX_STEP_PS}p",
         "rusage all",
-        "wrdata supply.dat i(vdd) i(vdl) v(ready) v(ring_en) v(ring_div) v(xcore.up) v(xcore.dn)",
+        f"wrdata loop.dat {' '.join(LOOP_VECTORS)}",
         "linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)",
         "wrdata codes.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)",
         ".endc",
@@ -257,20 +288,20 @@ def run_loop(env, skew_ps, slots, trim, judged_cycles):
     slot_word = sum(slot << (3 * cell) for cell, slot in slots.items())
     delay = MAP_DELAY_PS[env["process"]]
     sources = [str(ROOT / name) for name in RTL + ["tb/emetra_loop_cosim.sv"]]
-    run(["iverilog", "-g2012", "-o", "logic.vvp", "-s", "emetra_loop_cosim",
-         f"-Pemetra_loop_cosim.SLOTS={slot_word}", f"-Pemetra_loop_cosim.TRIM={trim}",
-         f"-Pemetra_loop_cosim.RING_CYCLES={RING_CYCLES}",
-         f"-Pemetra_loop_cosim.MAP_DELAY_PS={delay}"] + sources, "logic_build.log", os.getcwd())
+    build = ["iverilog", "-g2012", "-o", "logic.vvp", "-s", "emetra_loop_cosim",
+             f"-Pemetra_loop_cosim.SLOTS={slot_word}", f"-Pemetra_loop_cosim.TRIM={trim}",
+             f"-Pemetra_loop_cosim.RING_CYCLES={RING_CYCLES}",
+             f"-Pemetra_loop_cosim.MAP_DELAY_PS={delay}"] + sources
+    _, build_seconds = run(build, "logic_build.log", os.getcwd())
 
     # Ready rises about ten cycles in; judge 128 cycles after it
     stop_ns = CLOCK_DELAY_NS + (RING_CYCLES + 10 + judged_cycles) * PERIOD_NS + 1.0
     Path("loop.sp").write_text(loop_deck(env, skew_ps, stop_ns))
     progress(f"running the loop at {skew_ps:+.0f} ps for {stop_ns:.0f} ns")
-    run(["ngspice", "-b", "loop.sp"], "loop.log", os.getcwd())
+    _, loop_seconds = run(["ngspice", "-b", "loop.sp"], "loop.log", os.getcwd(), transient=True)
 
     level = env["vdd"] / 2
-    time, vectors = measure.read_table(
-        "supply.dat", ["i_vdd", "i_vdl", "ready", "ring_en", "ring_div", "up", "dn"])
+    time, vectors = measure.read_table("loop.dat", LOOP_COLUMNS)
     ready_edges = measure.crossings(time, vectors["ready"], level, "rise")
     if len(ready_edges) != 1:
         raise BenchError(f"ready rose {len(ready_edges)} times")
@@ -281,10 +312,11 @@ def run_loop(env, skew_ps, slots, trim, judged_cycles):
         raise BenchError(f"the transient ends before {judged_cycles} judged cycles")
 
     code_time, code_vectors = measure.read_table("codes.dat", [f"q{bit}" for bit in range(7)])
-    codes = measure.sample_codes(code_time, [code_vectors[f"q{bit}"] for bit in range(7)],
-                                 level, judged - 0.5e-9)
-    power = sum(measure.mean_power(time, vectors[name], env["vdd"], ready_at, judged[-1])
-                for name in ("i_vdd", "i_vdl"))
+    outputs = [code_vectors[f"q{bit}"] for bit in range(7)]
+    codes = measure.sample_codes(code_time, outputs, level, judged - 0.5e-9)
+
+    # Judge the core's own supply, because the buffers and clock leaves stand in for the SoC
+    power = measure.mean_power(time, vectors["i_vdd"], env["vdd"], ready_at, judged[-1])
 
     # Check ring mode ran with the pump held before the handover
     ring_on = vectors["ring_en"] > level
@@ -296,7 +328,37 @@ def run_loop(env, skew_ps, slots, trim, judged_cycles):
     ring_edges = int(np.sum((divided > ring_start[0]) & (divided < ring_stop[0])))
     pumping = ((vectors["up"] > level) | (vectors["dn"] > level)) & ring_on
     pump_ns = float(np.sum(np.diff(time)[pumping[:-1]])) * 1e9
-    return codes, power, ring_edges, pump_ns
+
+    write_cycle_table(time, vectors, code_time, outputs, level, edges, ring_stop[0], judged)
+    return codes, power, ring_edges, pump_ns, build_seconds, loop_seconds
+
+
+def write_cycle_table(time, vectors, code_time, outputs, level, edges, ring_stop, judged):
+    """Write one row a cycle from the end of ring mode to the last judged cycle into cycles.txt."""
+    period = PERIOD_NS * 1e-9
+    starts = edges[(edges > ring_stop) & (edges < judged[-1])]
+    leads = measure.pfd_leads(time, vectors["a_d"], vectors["b_d"], level, starts, starts + period)
+
+    # Take V_int just before the strobe, which is A_d falling after its rising edge
+    vint = measure.values_before_falls(time, vectors["a_d"], vectors["vint"], level,
+                                       starts, starts + period, VINT_LEAD_S)
+
+    # The code of a cycle is its strobe's decision, which the next clock edge registers
+    codes = measure.sample_codes(code_time, outputs, level, starts + period - 0.5e-9)
+
+    first = int(round((starts[0] - CLOCK_DELAY_NS * 1e-9) / period))
+    judged_from = int(round((judged[0] - CLOCK_DELAY_NS * 1e-9) / period))
+    with open("cycles.txt", "w") as table:
+        table.write(f"# cycle k starts at the clock edge {CLOCK_DELAY_NS:g} ns + k x {PERIOD_NS:g} ns\n"
+                    "# lead_ps: t_B_d - t_A_d of the rising edges at vdd/2\n"
+                    f"# vint_v: V_int {VINT_LEAD_S * 1e12:g} ps before A_d falls\n"
+                    "# code: the decision of that strobe, registered at the next clock edge\n"
+                    f"# judged: the codes of cycles {judged_from - 1} to "
+                    f"{judged_from + len(judged) - 2}\n"
+                    "cycle lead_ps vint_v code\n")
+        for index, (lead, volts, code) in enumerate(zip(leads, vint, codes)):
+            table.write(f"{first + index} {lead * 1e12:.3f} {volts:.5f} {code}\n")
+    progress(f"wrote cycles.txt, cycles {first} to {first + len(starts) - 1}")
 
 
 def main():
@@ -321,15 +383,20 @@ def main():
     os.chdir(os.environ["SIGNOFF_DIR"])
     Path(".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
-    periods = measure_ring(env)
+    periods, ring_seconds = measure_ring(env)
     for index, period in enumerate(periods):
         progress(f"ring period {index} is {period:.3f} ps")
-    slots, scale, trim = calibrate(periods)
-    progress(f"full scale {scale:.1f} ps, trim {trim}, slots {[slots[cell] for cell in range(14)]}")
+    progress(f"ring step took {ring_seconds:.1f} CPU s")
 
-    codes, power, ring_edges, pump_ns = run_loop(env, args.skew_ps, slots, trim, args.judged_cycles)
+    slots, scale, trim, calibration_seconds = calibrate(periods)
+    progress(f"full scale {scale:.1f} ps, trim {trim}, slots {[slots[cell] for cell in range(14)]}")
+    progress(f"calibration step took {calibration_seconds:.1f} CPU s")
+
+    codes, power, ring_edges, pump_ns, build_seconds, loop_seconds = run_loop(
+        env, args.skew_ps, slots, trim, args.judged_cycles)
+    progress(f"loop step took {build_seconds + loop_seconds:.1f} CPU s "
+             f"({build_seconds:.1f} to build the logic, {loop_seconds:.1f} in the transient)")
     skew = measure.skew_from_codes(codes, scale)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"skew_ps = {skew:.3f}")
     print(f"skew_error_ps = {abs(skew - args.skew_ps):.3f}")
@@ -341,12 +408,12 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"ring_mode_edges = {ring_edges}")
     print(f"ring_mode_pump_ns = {pump_ns:.4f}")
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {child_cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, spice_log.LogError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         sys.exit(1)

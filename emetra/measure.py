@@ -93,6 +93,9 @@ def mean_power(time, current, volts, start, stop):
     ngspice counts a source's current positive from its plus node through the
     source, so a supply that delivers power shows a negative current.
     """
+    current = np.asarray(current, dtype=float)
+    if current.shape != np.shape(time):
+        raise MeasureError(f"the supply current has {current.size} points against {np.size(time)} times")
     if not stop > start:
         raise MeasureError("the power window is empty")
     if start < time[0] or stop > time[-1]:
@@ -105,3 +108,56 @@ def mean_power(time, current, volts, start, stop):
     if not math.isfinite(power) or power <= 0:
         raise MeasureError(f"supply power {power} W is not positive: check the current's sign")
     return power
+
+
+def check_waveform(time, volts):
+    if np.shape(time) != np.shape(volts) or np.size(time) < 2:
+        raise MeasureError(f"a waveform of {np.size(volts)} points on {np.size(time)} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("a waveform holds values that are not finite")
+
+
+def cycle_edges(time, volts, level, edge, starts, stops):
+    """The one crossing of level in each window from starts[k] up to stops[k]."""
+    check_waveform(time, volts)
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.size == 0 or starts.shape != stops.shape:
+        raise MeasureError("the cycle windows are empty or unmatched")
+    if np.any(stops <= starts):
+        raise MeasureError("a cycle window ends before it starts")
+    if starts[0] < time[0] or stops[-1] > time[-1]:
+        raise MeasureError("a cycle window lies outside the waveform")
+    found = crossings(time, volts, level, edge)
+    edges = np.empty(starts.size)
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        inside = found[(found >= start) & (found < stop)]
+        if inside.size != 1:
+            raise MeasureError(
+                f"{inside.size} {edge} edges between {start:.4e} and {stop:.4e} s, expected one")
+        edges[index] = inside[0]
+    return edges
+
+
+def pfd_leads(time, a, b, level, starts, stops):
+    """Lead of A over B at the phase detector, t_B - t_A of the rising edges in each cycle."""
+    return cycle_edges(time, b, level, "rise", starts, stops) - \
+        cycle_edges(time, a, level, "rise", starts, stops)
+
+
+def values_at(time, volts, times):
+    """The waveform at each of times, by linear interpolation."""
+    check_waveform(time, volts)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no times to sample")
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise MeasureError("a sample time lies outside the waveform")
+    return np.interp(times, time, volts)
+
+
+def values_before_falls(time, clock, volts, level, starts, stops, lead):
+    """volts taken lead seconds before clock falls after its one rising edge in each cycle."""
+    rises = cycle_edges(time, clock, level, "rise", starts, stops)
+    ends = np.minimum(rises + (np.asarray(stops) - np.asarray(starts)), time[-1])
+    falls = cycle_edges(time, clock, level, "fall", rises, ends)
+    return values_at(time, volts, falls - lead)

@@ -101,6 +101,19 @@ def test_mean_power_rejects_a_swapped_sign_and_bad_windows():
         measure.mean_power(time, np.full_like(time, -1e-3), 1.8, 2e-9, 20e-9)
 
 
+def test_mean_power_fails_without_its_current(tmp_path):
+    # A loop table written without the core's supply current
+    path = tmp_path / "loop.dat"
+    path.write_text(" 0 1.8 0 0.9\n 1e-9 1.8 1e-9 0.9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["i_vdd", "ready", "vint"])
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, np.full(100, -1e-3), 1.8, 2e-9, 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, [], 1.8, 2e-9, 8e-9)
+
+
 def test_read_table_reads_columns(tmp_path):
     path = tmp_path / "two.dat"
     path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
@@ -116,3 +129,105 @@ def test_read_table_rejects_garbled_and_missing_files(tmp_path):
         measure.read_table(CASES / "one_vector.dat", ["a", "b"])
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "absent.dat", ["a"])
+
+
+def pulses(rises, falls, stop, edge=20e-12, high=1.8):
+    """A piecewise-linear logic waveform whose edges cross mid-supply at the given times."""
+    corners = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, high),
+                    (fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    corners.append((stop, 0.0))
+    time, volts = (np.array(column) for column in zip(*corners))
+    return time, volts
+
+
+PERIOD = 20e-9
+STARTS = np.arange(3) * PERIOD
+STOPS = STARTS + PERIOD
+
+
+def test_cycle_edges_known_answer_for_each_edge():
+    time, volts = pulses(STARTS + 1.1e-9, STARTS + 11.3e-9, 3 * PERIOD)
+    rises = measure.cycle_edges(time, volts, 0.9, "rise", STARTS, STOPS)
+    falls = measure.cycle_edges(time, volts, 0.9, "fall", STARTS, STOPS)
+    assert rises == pytest.approx(STARTS + 1.1e-9, abs=1e-15)
+    assert falls == pytest.approx(STARTS + 11.3e-9, abs=1e-15)
+
+
+def test_cycle_edges_needs_exactly_one_edge_a_cycle():
+    # A second pulse in the middle cycle, then a cycle with none
+    rises = [1.1e-9, 21.1e-9, 31.1e-9]
+    falls = [11.3e-9, 25.0e-9, 35.0e-9]
+    time, volts = pulses(rises, falls, 3 * PERIOD)
+    with pytest.raises(measure.MeasureError, match="2 rise edges"):
+        measure.cycle_edges(time, volts, 0.9, "rise", STARTS, STOPS)
+    with pytest.raises(measure.MeasureError, match="0 rise edges"):
+        measure.cycle_edges(time, volts, 0.9, "rise", STARTS[::2], STOPS[::2])
+
+
+def test_cycle_edges_rejects_bad_windows():
+    time, volts = pulses(STARTS + 1.1e-9, STARTS + 11.3e-9, 3 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_edges(time, volts, 0.9, "rise", [], [])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_edges(time, volts, 0.9, "rise", STOPS, STARTS)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_edges(time, volts, 0.9, "rise", STARTS + PERIOD, STOPS + PERIOD)
+
+
+def test_pfd_leads_known_answer_and_sign_in_both_orders():
+    # A leads by 300 ps, then B leads by 150 ps, then they meet
+    a_rises = STARTS + np.array([1.0e-9, 1.2e-9, 1.0e-9])
+    b_rises = STARTS + np.array([1.3e-9, 1.05e-9, 1.0e-9])
+    # Unequal widths, so that reading the falling edges would give other leads
+    time_a, a = pulses(a_rises, a_rises + 10e-9, 3 * PERIOD)
+    time_b, b = pulses(b_rises, b_rises + 8e-9, 3 * PERIOD)
+    time = np.union1d(time_a, time_b)
+    a, b = np.interp(time, time_a, a), np.interp(time, time_b, b)
+    leads = measure.pfd_leads(time, a, b, 0.9, STARTS, STOPS)
+    assert leads * 1e12 == pytest.approx([300.0, -150.0, 0.0], abs=1e-3)
+    swapped = measure.pfd_leads(time, b, a, 0.9, STARTS, STOPS)
+    assert swapped * 1e12 == pytest.approx([-300.0, 150.0, 0.0], abs=1e-3)
+
+
+def test_pfd_leads_fails_on_a_missing_edge():
+    a_rises = STARTS + 1.0e-9
+    time, a = pulses(a_rises, a_rises + 10e-9, 3 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.pfd_leads(time, a, np.zeros_like(a), 0.9, STARTS, STOPS)
+
+
+def test_values_at_known_answer_and_range():
+    time = np.array([0.0, 10e-9, 20e-9])
+    volts = np.array([0.9, 1.1, 0.5])
+    assert measure.values_at(time, volts, [5e-9, 15e-9]) == pytest.approx([1.0, 0.8])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(time, volts, [25e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(time, volts, [])
+
+
+def test_values_before_falls_known_answer():
+    # V_int ramps 50 mV/ns within each cycle and A_d falls at 11.3 ns
+    corner_time, corner_volts = pulses(STARTS + 1.1e-9, STARTS + 11.3e-9, 3 * PERIOD)
+    time = np.linspace(0, 3 * PERIOD, 60001)
+    clock = np.interp(time, corner_time, corner_volts)
+    vint = 0.05e9 * np.mod(time, PERIOD)
+    values = measure.values_before_falls(time, clock, vint, 0.9, STARTS, STOPS, 50e-12)
+    assert values == pytest.approx([0.5625] * 3, abs=1e-4)
+
+
+def test_values_before_falls_rejects_a_missing_fall_and_garbled_input():
+    corner_time, corner_volts = pulses(STARTS + 1.1e-9, STARTS + 11.3e-9, 3 * PERIOD)
+    time = np.linspace(0, 3 * PERIOD, 60001)
+    clock = np.interp(time, corner_time, corner_volts)
+    vint = np.full_like(time, 0.9)
+    stuck = np.where(time > 45e-9, 1.8, clock)
+    with pytest.raises(measure.MeasureError):
+        measure.values_before_falls(time, stuck, vint, 0.9, STARTS, STOPS, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.values_before_falls(time, clock, vint[:-1], 0.9, STARTS, STOPS, 50e-12)
+    vint[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.values_before_falls(time, clock, vint, 0.9, STARTS, STOPS, 50e-12)
