@@ -25,8 +25,8 @@ xcint_i out_i sum_i sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 rrst_i lo reset_i 1k
 xinvn_i reset_b_i reset_i 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp_i reset_b_i reset_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmrn_i out_i reset_i sum_i 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp_i out_i reset_b_i sum_i vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn_i out_i reset_i sum_i 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrp_i out_i reset_b_i sum_i vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cws_i sum_i 0 5f
 cwo_i out_i 0 10f
 * Park the pump on the summing node, trim 4
@@ -54,8 +54,8 @@ xcint_r out_r sum_r sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 rrst_r hi reset_r 1k
 xinvn_r reset_b_r reset_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp_r reset_b_r reset_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmrn_r out_r reset_r sum_r 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp_r out_r reset_b_r sum_r vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn_r out_r reset_r sum_r 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrp_r out_r reset_b_r sum_r vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cws_r sum_r 0 5f
 cwo_r out_r 0 10f
 * Park the pump on the summing node, trim 4

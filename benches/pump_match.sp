@@ -123,23 +123,15 @@ let mm7 = 200*abs(iu7-id7)/(iu7+id7)
 let mismatch_pct = max(mm0, max(mm4, mm7))
 let i_cp_ua = (iu4+id4)/2*1e6
 
-* Find the smallest saturation margin
-let a0 = v(vdd)-v(xmh.sp_base)-abs(@m.xmh.xmps0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a1 = v(xmh.sp_base)-v(xmh.ps)-abs(@m.xmh.xmpc_base.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a2 = v(xmh.sn_base)-abs(@m.xmh.xmns0.msky130_fd_pr__nfet_01v8[vdsat])
-let a3 = v(xmh.ns)-v(xmh.sn_base)-abs(@m.xmh.xmnc_base.msky130_fd_pr__nfet_01v8[vdsat])
-let a4 = v(vdd)-v(xmh.sp_t2)-abs(@m.xmh.xmps7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a5 = v(xmh.sp_t2)-v(xmh.ps)-abs(@m.xmh.xmpc_t2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a6 = v(xmh.sn_t2)-abs(@m.xmh.xmns7.msky130_fd_pr__nfet_01v8[vdsat])
-let a7 = v(xmh.ns)-v(xmh.sn_t2)-abs(@m.xmh.xmnc_t2.msky130_fd_pr__nfet_01v8[vdsat])
-let a8 = v(vdd)-v(xml.sp_base)-abs(@m.xml.xmps0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a9 = v(xml.sp_base)-v(xml.ps)-abs(@m.xml.xmpc_base.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a10 = v(xml.sn_base)-abs(@m.xml.xmns0.msky130_fd_pr__nfet_01v8[vdsat])
-let a11 = v(xml.ns)-v(xml.sn_base)-abs(@m.xml.xmnc_base.msky130_fd_pr__nfet_01v8[vdsat])
-let a12 = v(vdd)-v(xml.sp_t2)-abs(@m.xml.xmps7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a13 = v(xml.sp_t2)-v(xml.ps)-abs(@m.xml.xmpc_t2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let a14 = v(xml.sn_t2)-abs(@m.xml.xmns7.msky130_fd_pr__nfet_01v8[vdsat])
-let a15 = v(xml.ns)-v(xml.sn_t2)-abs(@m.xml.xmnc_t2.msky130_fd_pr__nfet_01v8[vdsat])
+* Find the smallest saturation margin of the units and the steering pairs
+let a0 = v(vdd)-v(xmh.sp)-abs(@m.xmh.xmps0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let a1 = v(xmh.sp)-v(out_mh)-abs(@m.xmh.xmup_out.msky130_fd_pr__pfet_01v8[vdsat])
+let a2 = v(xmh.sn)-abs(@m.xmh.xmns0.msky130_fd_pr__nfet_01v8[vdsat])
+let a3 = v(out_mh)-v(xmh.sn)-abs(@m.xmh.xmdn_out.msky130_fd_pr__nfet_01v8[vdsat])
+let a4 = v(vdd)-v(xml.sp)-abs(@m.xml.xmps0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let a5 = v(xml.sp)-v(out_ml)-abs(@m.xml.xmup_out.msky130_fd_pr__pfet_01v8[vdsat])
+let a6 = v(xml.sn)-abs(@m.xml.xmns0.msky130_fd_pr__nfet_01v8[vdsat])
+let a7 = v(out_ml)-v(xml.sn)-abs(@m.xml.xmdn_out.msky130_fd_pr__nfet_01v8[vdsat])
 let worst = a0
 if a1 < worst
   let worst = a1
@@ -162,34 +154,12 @@ end
 if a7 < worst
   let worst = a7
 end
-if a8 < worst
-  let worst = a8
-end
-if a9 < worst
-  let worst = a9
-end
-if a10 < worst
-  let worst = a10
-end
-if a11 < worst
-  let worst = a11
-end
-if a12 < worst
-  let worst = a12
-end
-if a13 < worst
-  let worst = a13
-end
-if a14 < worst
-  let worst = a14
-end
-if a15 < worst
-  let worst = a15
-end
 let margin_mv = worst*1000
 
 * Report
-print mismatch_pct i_cp_ua margin_mv
+let up_ua = iu4*1e6
+let down_ua = id4*1e6
+print mismatch_pct i_cp_ua margin_mv up_ua down_ua
 .endc
 
 .end

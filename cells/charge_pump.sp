@@ -3,77 +3,108 @@
 
 * Source units, four fixed and seven trimmed
 * W 40 L 1: exact copy of the bias reference unit, 25 uA each
-xmps0 sp_base bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps1 sp_base bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps2 sp_base bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps3 sp_base bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps4 sp_t0 gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps5 sp_t1 gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps6 sp_t1 gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps7 sp_t2 gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps8 sp_t2 gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps9 sp_t2 gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps10 sp_t2 gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps0 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps1 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps2 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps3 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps4 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps5 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps6 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps7 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps8 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps9 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps10 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Cascode each group
-xmpc_base ps bias_pc sp_base vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xmpc_t0 ps bias_pc sp_t0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmpc_t1 ps bias_pc sp_t1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmpc_t2 ps bias_pc sp_t2 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * Sink units
 * W 16 L 1: exact copy of the bias reference unit, 25 uA each
-xmns0 sn_base bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns1 sn_base bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns2 sn_base bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns3 sn_base bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns4 sn_t0 gn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns5 sn_t1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns6 sn_t1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns7 sn_t2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns8 sn_t2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns9 sn_t2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns10 sn_t2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns0 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns1 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns2 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns3 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns4 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns5 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns6 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns7 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns8 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns9 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns10 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Cascode each group
-xmnc_base ns bias_nc sn_base vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmnc_t0 ns bias_nc sn_t0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnc_t1 ns bias_nc sn_t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnc_t2 ns bias_nc sn_t2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Drive the pfet switches, falling fast and rising slowly
-* Make before break: with both pfet switches off, ps charges toward vdd and dumps into out
-xdpo1p pon_b up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpo1n pon_b up_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdpo2p gate_up_out pon_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdpo2n gate_up_out pon_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdpd1p pdum_b up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpd1n pdum_b up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdpd2p gate_up_dum pdum_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdpd2n gate_up_dum pdum_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Steer each current to out or to the dummy node
+* The pairs stay in saturation, so sp and sn do not follow out and no charge is shared with it
+* W 32: about 0.25 V overdrive at 200 uA, so the pair stays saturated with the units 0.5 V below vdd
+xmup_out out gate_up_out sp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xmup_dum dummy gate_up_dum sp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xmdn_out out gate_dn_out sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xmdn_dum dummy gate_dn_dum sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
-* Drive the nfet switches, rising fast and falling slowly
-xdno1p non_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdno1n non_b dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdno2p gate_dn_out non_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdno2n gate_dn_out non_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdnd1p ndum_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdnd1n ndum_b dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnd2p gate_dn_dum ndum_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdnd2n gate_dn_dum ndum_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Buffer each phase detector output with the same inverter, so its four outputs are loaded alike
+xbup u1 up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbun u1 up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbubp ub1 up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbubn ub1 up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdp d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbdn d1 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdbp db1 dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbdbn db1 dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Steer both currents to out or to the dummy node
-* Wide switches: under 0.1 V drop at 275 uA and 1.62 V
-xmup_out ps gate_up_out out vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmup_dum ps gate_up_dum dummy vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmdn_out ns gate_dn_out out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdn_dum ns gate_dn_dum dummy vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Time both pairs from the rising phase detector edges
+* A skew between q and q_b then widens UP and DN alike. Taken from opposite edges, it would enter them with opposite signs.
+xu2p u2 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu2n u2 u1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xub2p ub2 ub1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xub2n ub2 ub1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb2p db2 db1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdb2n db2 db1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdb3p db3 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdb3n db3 db2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Hold the dummy node near VDD/2
-* A local divider leaves the quantizer's vcm loaded by gates only. The capacitor takes one pulse with 40 mV of ripple.
-xrk1 vdd dummy vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrk2 dummy vss vss sky130_fd_pr__res_high_po w=0.35 l=30
-xck dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Drive the pfet pair between von_p and vdd, falling fast and rising slowly
+* Make before break: the pair never turns off together, so sp never leaves its level
+xgup gate_up_out u2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xgun gate_up_out u2 von_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xgubp gate_up_dum ub2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xgubn gate_up_dum ub2 von_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Drive the nfet pair between vss and von_n, rising fast and falling slowly
+xgdp gate_dn_out d3 von_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xgdn gate_dn_out d3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xgdbp gate_dn_dum db3 von_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xgdbn gate_dn_dum db3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Set the pairs' on levels from replicas at the pump's current density
+* Each replica's source sits a resistor drop from its rail, so the units keep their saturation margin
+* Bypass each resistor, so that the gate edges see only the replica's 1/gm
+* W 4 and 1.5: an eighth of each pair device, at one 25 uA unit
+xrp von_p von_p rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 0.35 L 19: 20 kohm, 0.5 V
+xrrp vdd rp vss sky130_fd_pr__res_high_po w=0.35 l=19
+xcrrp vdd rp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrps von_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrn von_n von_n rn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* W 0.35 L 11: 12 kohm, 0.3 V
+xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=11
+xcrrn rn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrns von_n bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 45 um square: each gate edge moves its rail by about 10 mV
+xcrp von_p vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcrn von_n vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Hold the dummy node at V(out)
+* The pairs in saturation make the zero crossing move only about 0.15 ps per mV of the follower's offset
+xfollow out dummy dummy bias_n vdd vss pump_follower
+* The capacitor sets the follower's one pole and takes a 400 ps pulse with under 20 mV
+xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Hold the summing node during the pulses
+* The OTA can't follow a 200 ps pulse, so C_int alone let out move 200 mV and take the nfet pair out of saturation
+* 22 um square, 1 pF: a larger one costs the OTA its reset margin
+xcs out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Switch trim bit 0
 * bias_p reaches 1.6 V at ff_hot, so its pass switch is a full transmission gate
@@ -103,33 +134,37 @@ xmtp2b gp2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xmtn2a gn2 trim2 bias_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn2b gn2 trim_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+
 * Wire estimates
-cw0 ps vss 1f
-cw1 ns vss 1f
-cw2 sp_base vss 1f
-cw3 sp_t0 vss 1f
-cw4 sp_t1 vss 1f
-cw5 sp_t2 vss 1f
-cw6 sn_base vss 1f
-cw7 sn_t0 vss 1f
-cw8 sn_t1 vss 1f
-cw9 sn_t2 vss 1f
-cw10 gp0 vss 1f
-cw11 gp1 vss 1f
-cw12 gp2 vss 1f
-cw13 gn0 vss 1f
-cw14 gn1 vss 1f
-cw15 gn2 vss 1f
-cw16 trim_b0 vss 1f
-cw17 trim_b1 vss 1f
-cw18 trim_b2 vss 1f
-cw19 dummy vss 2f
-cw20 pon_b vss 0.5f
-cw21 pdum_b vss 0.5f
-cw22 non_b vss 0.5f
-cw23 ndum_b vss 0.5f
-cw24 gate_up_out vss 2f
-cw25 gate_up_dum vss 2f
-cw26 gate_dn_out vss 1f
-cw27 gate_dn_dum vss 1f
+cw0 sp vss 5f
+cw1 sn vss 3f
+cw2 gate_up_out vss 3f
+cw3 gate_up_dum vss 3f
+cw4 gate_dn_out vss 2f
+cw5 gate_dn_dum vss 2f
+cw6 u1 vss 0.5f
+cw7 ub1 vss 0.5f
+cw8 d1 vss 0.5f
+cw9 db1 vss 0.5f
+cw10 u2 vss 1f
+cw11 ub2 vss 1f
+cw12 d2 vss 1f
+cw13 db2 vss 1f
+cw14 d3 vss 1f
+cw15 db3 vss 1f
+cw16 von_p vss 5f
+cw17 von_n vss 5f
+cw18 rp vss 0.5f
+cw19 rn vss 0.5f
+cw22 dummy vss 5f
+cw23 gp0 vss 1f
+cw24 gp1 vss 1f
+cw25 gp2 vss 1f
+cw26 gn0 vss 1f
+cw27 gn1 vss 1f
+cw28 gn2 vss 1f
+cw29 trim_b0 vss 1f
+cw30 trim_b1 vss 1f
+cw31 trim_b2 vss 1f
 .ends charge_pump
+

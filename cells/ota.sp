@@ -19,8 +19,8 @@ xm6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 p
 xm7 out nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Compensate
-* About 3.5 kohm and 0.46 pF: the zero sits near the crossover with the quantizer's 350 fF in track
-xrz o1 cz vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+* About 6.5 kohm and 0.46 pF: the zero sits below the crossover, which holds the reset margin with the pump's 1 pF on the summing node
+xrz o1 cz vss sky130_fd_pr__res_high_po w=0.35 l=6
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Wire estimates

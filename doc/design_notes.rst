@@ -22,7 +22,7 @@ Ring pulse lost after a few laps
    The one-shot's symmetric delay chain had not recovered within the ring's own low pulse, so the pulse shrank each lap and died. The chain is now asymmetric: slow L 0.4 devices set the pulse on the rising trigger and fast opposite devices recover.
 
 Coarse time step misread delays
-   On a 60-inverter chain at typical, ngspice read 2.624 ns with a 2 ps step ceiling, 2.633 ns at 10 ps and 2.968 ns at 50 ps with its default trtol. With ``reltol=1e-4 trtol=1`` and a 500 ps ceiling it read 2.628 ns. The loop bench uses those options for both its ring transient and its loop transient, so the calibration and the loop see the same integration error.
+   On a 60-inverter chain at typical, ngspice read 2.624 ns with a 2 ps step ceiling, 2.633 ns at 10 ps and 2.968 ns at 50 ps with its default trtol. With ``reltol=1e-4 trtol=1`` and a 500 ps ceiling it read 2.628 ns. The loop bench uses those options for its ring transient. Its loop transient runs at ngspice's default tolerances with KLU (see CPU time below).
 
 Integrator path
 ---------------
@@ -79,6 +79,30 @@ Pump switches both off at each edge
 
 Pump current droops with the dummy node
    The dummy node is held by a 43 kohm divider and a 1 pF capacitor, so it sags by up to 80 mV during a long pulse, and the cascode nodes share that charge with out when the steering changes. Extra width delivers 164 to 186 uA up and 125 to 142 uA down against 196 uA at DC. A 4.3 kohm divider with 3 pF made both sides 180 to 218 uA but moved the zero-width charge to -5 fC, so it was not taken. A follower that holds the dummy node at V(out) is the fix still to be built.
+
+Pump transfer against the lead
+   The pump_transfer deck drives phase detector, pump, bias and integrator from two copies of the line's output buffer and reads the change of V_int in each cycle against the lead of A over B. With the divider-held dummy node and the triode switches it crossed zero at -61.9, -47.6 and -43.1 ps for trims 1, 4 and 7 at tt, with slopes 12.5 % apart and one wrong-way step (``signoff sim`` at tt, schematic). At ss_cold it crossed at about +25 ps with 27 wrong-way steps, and at ff_hot one side rose with the lead. Holding the dummy node with an ideal follower, as a trial, moved the zero to +9.8 ps at tt but left the slopes 21 % apart. During a pulse the summing node moves 100 to 260 mV, the triode switch's source node follows it, and its charge goes to the dummy node when the switch turns back, more of it on the pfet side. A follower can't remove that, so the pump was rebuilt.
+
+Charge of one cycle at default tolerances
+   At ngspice's default reltol the charge of one cycle scattered by about 3 fC (15 ps of lead) from cycle to cycle, which the transfer read as wrong-way steps within 50 ps of zero. At reltol 1e-4 the same pump gave a smooth, monotonic transfer. The pump_transfer deck runs at reltol 1e-4.
+
+Steering pairs in saturation
+   The pump now steers each current with a pair held in saturation, whose common source does not follow out, between an on level from a replica rail and the far rail. First cuts had the rail-side device too weak: its source on the rail takes most of its overdrive, so the "fast" edge was the slow one, both devices of a pair were off together and the nfet units fell into triode (charge at zero lead 26 fC up against 0.7 fC down). The rail-side devices are now W 32 and W 40 against W 1.5 at the other rail. With W 64 pairs the 200 ps reset pulses hardly reached the gates, so zero lead gave 2 fC.
+
+Phase detector skew entering with opposite signs
+   Taking the pfet pair's timing from the falling phase detector edges and the nfet pair's from the rising ones let the 10 to 13 ps skew between q and q_b widen one side and narrow the other. Both pairs now take on and off from the rising edges of q and q_b, through one more inverter on the nfet side.
+
+Summing node excursion
+   The OTA can't follow a 200 ps pulse, so C_int alone let the summing node move 200 to 370 mV in a 400 ps lead, and the nfet pair left saturation (slopes 6 to 13 % apart). A 2 pF MIM capacitor from out to ground brought the slopes to 1.6 % with ideal rails. It cost the OTA its reset margin (34.2 deg at ff_hot), so it is 1 pF, with the reset TG four times wider and the OTA's nulling resistor at L 6, which gives 56.1 to 88.1 deg in reset.
+
+Rail levels
+   The pfet rail's replica source sat 0.3 V below vdd at first, where the units are barely saturated, and the transfer gave 184 uA up against 196 uA down. A 0.5 V drop (20 kohm) gave +1.6 ps and 0.9 % at tt with the pump at trim 4, -1.7 ps and 0.29 % at trim 1, +2.7 ps and 0.81 % at trim 7 (the deck with those trims, outside CI). At ss_cold the same rail sits at 0.13 V and the pfet pair nears triode (+5.8 ps, 3.3 %), and at ff_hot the transfer gave +9.4 ps, 4.1 % and two wrong-way steps. Wider pfet pairs (W 48) made every corner worse (+15.9, +16.5 and +24.1 ps), and a 0.4 V drop with them worse again. These three runs are the attempts on the rows pump_zero_crossing and pump_slope_match.
+
+Follower offset
+   The dummy node's five-transistor follower had W 1 L 1 loads, which left fd far from out and gave 22 to 33 mV of systematic offset. W 4 L 1 loads give 1.5 to 4.6 mV over the corners, with 89 deg of phase margin and 6 MHz of unity gain. That is above the 0.5 mV of the architecture. The zero crossing moved by 0.15 ps per mV of follower offset in a trial with an offset source, because the pairs in saturation do not share charge with the dummy node.
+
+Pump current match at V(out) = VCM
+   The bias block's replicas hold their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side. The pump's units now sit 0.5 V below vdd, so channel-length modulation puts I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match. The bias replica's drain can't move down without taking its cascode into triode, which is what limited ff_hot before. Longer units or a replica of the steering pair in the bias block are the next choices.
 
 Quantizer and phase detector
 ----------------------------

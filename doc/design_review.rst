@@ -98,3 +98,53 @@ Second review
      - serious
      - The band is taken around the intended operating current, found by a separate operating point with the self-biased loop forced into its conducting state, and the measure fails when the ramp never reaches it.
      - Bench ``bias_startup`` at every corner. Built.
+
+Review of the first landing
+---------------------------
+
+After the first landing the loop was simulated as it stood, and a reviewer read the changed plan with the measured figures. Findings R13 and R19 come from those simulations, R14 to R18 from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R13
+     - The pump's dummy node hung on a divider, so it carried I_up - I_dn and the history of the pulses, and the transfer had an offset and the wrong sign for short pulses (+46.6 fC at zero lead at ff_hot, not monotonic at tt).
+     - fatal
+     - The pump steers with pairs held in saturation, so no switch connects out to another node's voltage, and a follower of the pump's own holds the dummy node at V(out). Both pairs take their timing from the same phase detector edges, and a 1 pF capacitor holds the summing node during the pulses.
+     - Bench ``pump_transfer`` with rows pump_zero_crossing, pump_slope_match and pump_monotonic at every corner and at -40 and 125 C, and pump_zero_crossing_mismatch on five seeds. Bench ``pump_follower`` with rows pump_follower_margin and pump_follower_offset. Built. The zero crossing and slope rows at ss_cold and ff_hot, the follower's offset and pump_matching are not met yet (see signoff/pending).
+   * - R14
+     - The mismatch budget left out the bypass paths and the follower.
+     - serious
+     - Three random terms held to a root sum of 6 ps at tt.
+     - Bench ``halfcell_sigma`` not built yet. The follower's sigma row is not built yet.
+   * - R15
+     - The ss_cold mapping window does not close at 55 % duty.
+     - serious
+     - 0.88 D(none) + t_map at most 5.3 ns.
+     - The ss_cold timing deck is not built yet.
+   * - R16
+     - The ss_cold count step is two to three times the budgeted one.
+     - serious
+     - One-cell ring period at ss_cold held to 3.3 ns.
+     - ring_div prints the one-cell period; its ss_cold row is not built yet.
+   * - R17
+     - Overrange is set inside the range.
+     - serious
+     - Overrange after 32 cycles in a row at code 0 or 7.
+     - Waits for the model and cal_bench.
+   * - R18
+     - Looser ring-transient tolerances reach FS 14 times.
+     - moderate
+     - The ring transient keeps reltol 1e-4 and trtol 1 unless its 15 periods stay within 0.1 ps.
+     - The ring transient still runs at reltol 1e-4 and trtol 1, so no comparison was needed. The loop bench added KLU to both transients.
+   * - R19
+     - ota_loop loaded the OTA with about 50 fF of gates, while the quantizer tracks V_int onto seven 50 fF capacitors.
+     - serious
+     - ota_loop loads the OTA with the quantizer subcircuit in track, and the compensation restores 55 deg.
+     - Bench ``ota_loop`` with rows ota_gain, ota_phase_margin and ota_reset_phase_margin at every corner. Built; the figures are in the CI run.

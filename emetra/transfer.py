@@ -1,0 +1,125 @@
+"""Emetra phase detector and pump transfer."""
+
+import re
+
+import numpy as np
+
+from emetra.measure import MeasureError, crossings
+
+SWEEP_LINE = re.compile(r"^sweep trim (\d+) cycle (\d+) lead_ps (-?\d+(?:\.\d+)?)\s*$")
+SWEEP_START = re.compile(r"^sweep\b")
+
+# Slopes below this, in mV/ps, count as flat
+FLAT_MV_PER_PS = 1e-6
+
+
+def read_schedule(text):
+    """Nominal lead of every cycle of each trim's sweep, from the deck's log.
+
+    Returns {trim: [lead_ps of cycle 0, cycle 1, ...]}.
+    """
+    schedule = {}
+    for line in text.splitlines():
+        found = SWEEP_LINE.match(line.strip())
+        if not found:
+            if SWEEP_START.match(line.strip()):
+                raise MeasureError(f"unreadable sweep line: {line.strip()!r}")
+            continue
+        trim, cycle, lead = int(found[1]), int(found[2]), float(found[3])
+        leads = schedule.setdefault(trim, [])
+        if cycle != len(leads):
+            raise MeasureError(f"trim {trim}: cycle {cycle} is out of order")
+        leads.append(lead)
+    if not schedule:
+        raise MeasureError("the log holds no sweep schedule")
+    return schedule
+
+
+def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
+                   before_s=0.5e-9, tolerance_ps=5.0):
+    """Lead at the phase detector and change of V_int in each swept cycle.
+
+    A cycle runs from just before its first rising edge to just before the
+    next cycle's. The first settle_cycles cycles and the last, which closes
+    the sweep, are not returned. Leads are t_B - t_A in ps and changes in mV.
+    """
+    arrays = [np.asarray(x, dtype=float) for x in (time, a_d, b_d, vint)]
+    if len({x.shape for x in arrays}) != 1:
+        raise MeasureError("the waveforms differ in length")
+    if not all(np.all(np.isfinite(x)) for x in arrays):
+        raise MeasureError("the waveforms hold values that are not finite")
+    time, a_d, b_d, vint = arrays
+    rise_a = crossings(time, a_d, level, "rise")
+    rise_b = crossings(time, b_d, level, "rise")
+    count = len(nominal_ps)
+    if count < settle_cycles + 2:
+        raise MeasureError(f"{count} cycles leave nothing to measure after {settle_cycles} to settle")
+    if len(rise_a) != count or len(rise_b) != count:
+        raise MeasureError(f"expected {count} rising edges on each input, got {len(rise_a)} and {len(rise_b)}")
+    leads = (rise_b - rise_a) * 1e12
+    off = np.abs(leads - np.asarray(nominal_ps))
+    if np.any(off > tolerance_ps):
+        worst = int(np.argmax(off))
+        raise MeasureError(f"cycle {worst} has a lead of {leads[worst]:.2f} ps against {nominal_ps[worst]} ps")
+    starts = np.minimum(rise_a, rise_b) - before_s
+    if starts[0] < time[0]:
+        raise MeasureError("the first cycle starts before the waveform")
+    levels = np.interp(starts, time, vint)
+    changes = np.diff(levels) * 1e3
+    return leads[settle_cycles:-1], changes[settle_cycles:]
+
+
+def transfer_figures(leads_ps, changes_mv, side_ps=50.0):
+    """Zero crossing, slope match and wrong-way steps of one transfer sweep.
+
+    V_int falls as A leads, so the change must fall as the lead rises. The
+    zero crossing is interpolated between the two points that bracket a sign
+    change; where several do, the one farthest from zero lead is returned.
+    Each side's slope is a least-squares fit over leads of at least side_ps,
+    and the mismatch is their difference over their mean, in %.
+    """
+    leads = np.asarray(leads_ps, dtype=float)
+    changes = np.asarray(changes_mv, dtype=float)
+    if leads.shape != changes.shape or leads.size < 4:
+        raise MeasureError("the sweep needs matching leads and changes, four or more")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(changes))):
+        raise MeasureError("the sweep holds values that are not finite")
+    order = np.argsort(leads)
+    leads, changes = leads[order], changes[order]
+    if np.any(np.diff(leads) <= 0):
+        raise MeasureError("two cycles of the sweep have the same lead")
+
+    # Find each sign change
+    zeros = []
+    for index in range(len(leads) - 1):
+        v0, v1 = changes[index], changes[index + 1]
+        if v0 == 0:
+            zeros.append(leads[index])
+        elif v0 * v1 < 0:
+            zeros.append(leads[index] + v0 * (leads[index + 1] - leads[index]) / (v0 - v1))
+    if changes[-1] == 0:
+        zeros.append(leads[-1])
+    if not zeros:
+        raise MeasureError("the transfer does not cross zero within the sweep")
+    zero = max(zeros, key=abs)
+
+    # Fit each side
+    a_side = leads >= side_ps
+    b_side = leads <= -side_ps
+    if a_side.sum() < 2 or b_side.sum() < 2:
+        raise MeasureError(f"each side needs two points beyond {side_ps} ps")
+    slope_a = np.polyfit(leads[a_side], changes[a_side], 1)[0]
+    slope_b = np.polyfit(leads[b_side], changes[b_side], 1)[0]
+    # Slopes of opposite sign give 200 %, and two flat sides can't be compared
+    if abs(slope_a) < FLAT_MV_PER_PS and abs(slope_b) < FLAT_MV_PER_PS:
+        raise MeasureError("both sides of the transfer are flat")
+    mismatch = 200 * abs(slope_a - slope_b) / (abs(slope_a) + abs(slope_b))
+
+    return {
+        "zero_crossing_ps": zero,
+        "zero_crossings": len(zeros),
+        "slope_a_mv_per_ps": slope_a,
+        "slope_b_mv_per_ps": slope_b,
+        "slope_mismatch_pct": mismatch,
+        "wrong_steps": int(np.sum(np.diff(changes) > 0)),
+    }

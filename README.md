@@ -20,7 +20,8 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 | ring_return | cells/ring_return.sp | Inverting one-shot that relaunches one low pulse per lap, held low while ring_en is low |
 | tspc_div4 | cells/tspc_div4.sp | Two self-starting TSPC divide-by-2 stages |
 | pfd | cells/pfd.sp | Tri-state PFD of two resettable flip-flops with a hold input |
-| charge_pump | cells/charge_pump.sp | Cascoded, steered pump with a 3-bit current trim |
+| charge_pump | cells/charge_pump.sp | Pump with a 3-bit current trim, steered by pairs in saturation between out and a dummy node |
+| pump_follower | cells/pump_follower.sp | Five-transistor follower that holds the pump's dummy node at V(out) |
 | ota | cells/ota.sp | Two-stage Miller OTA |
 | integrator | cells/integrator.sp | OTA with C_int and an lvt reset switch (a level) |
 | quantizer | cells/quantizer.sp | res_high_po ladder and seven StrongARM comparators with latches |
