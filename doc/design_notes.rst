@@ -81,7 +81,7 @@ Pump current droops with the dummy node
    The dummy node is held by a 43 kohm divider and a 1 pF capacitor, so it sags by up to 80 mV during a long pulse, and the cascode nodes share that charge with out when the steering changes. Extra width delivers 164 to 186 uA up and 125 to 142 uA down against 196 uA at DC. A 4.3 kohm divider with 3 pF made both sides 180 to 218 uA but moved the zero-width charge to -5 fC, so it was not taken. A follower that holds the dummy node at V(out) is the fix still to be built.
 
 Pump transfer against the lead
-   The pump_transfer deck drives phase detector, pump, bias and integrator from two copies of the line's output buffer and reads the change of V_int in each cycle against the lead of A over B. With the divider-held dummy node and the triode switches it crossed zero at -61.9, -47.6 and -43.1 ps for trims 1, 4 and 7 at tt, with slopes 12.5 % apart and one wrong-way step (``signoff sim`` at tt, schematic). At ss_cold it crossed at about +25 ps with 27 wrong-way steps, and at ff_hot one side rose with the lead. Holding the dummy node with an ideal follower, as a trial, moved the zero to +9.8 ps at tt but left the slopes 21 % apart. During a pulse the summing node moves 100 to 260 mV, the triode switch's source node follows it, and its charge goes to the dummy node when the switch turns back, more of it on the pfet side. A follower can't remove that, so the pump was rebuilt.
+   Unless a note names a ``signoff sim`` run, the pump figures below come from trial runs of a copy of the pump_transfer deck at trim 4 (ngspice, schematic), which were not kept. The pump_transfer deck drives phase detector, pump, bias and integrator from two copies of the line's output buffer and reads the change of V_int in each cycle against the lead of A over B. With the divider-held dummy node and the triode switches it crossed zero at -61.9, -47.6 and -43.1 ps for trims 1, 4 and 7 at tt, with slopes 12.5 % apart and one wrong-way step (``signoff sim`` at tt, schematic). At ss_cold it crossed at about +25 ps with 27 wrong-way steps, and at ff_hot one side rose with the lead. Holding the dummy node with an ideal follower, as a trial, moved the zero to +9.8 ps at tt but left the slopes 21 % apart. During a pulse the summing node moves 100 to 260 mV, the triode switch's source node follows it, and its charge goes to the dummy node when the switch turns back, more of it on the pfet side. A follower can't remove that, so the pump was rebuilt.
 
 Charge of one cycle at default tolerances
    At ngspice's default reltol the charge of one cycle scattered by about 3 fC (15 ps of lead) from cycle to cycle, which the transfer read as wrong-way steps within 50 ps of zero. At reltol 1e-4 the same pump gave a smooth, monotonic transfer. The pump_transfer deck runs at reltol 1e-4.
@@ -98,11 +98,17 @@ Summing node excursion
 Rail levels
    The pfet rail's replica source sat 0.3 V below vdd at first, where the units are barely saturated, and the transfer gave 184 uA up against 196 uA down. A 0.5 V drop (20 kohm) gave +1.6 ps and 0.9 % at tt with the pump at trim 4, -1.7 ps and 0.29 % at trim 1, +2.7 ps and 0.81 % at trim 7 (the deck with those trims, outside CI). At ss_cold the same rail sits at 0.13 V and the pfet pair nears triode (+5.8 ps, 3.3 %), and at ff_hot the transfer gave +9.4 ps, 4.1 % and two wrong-way steps. Wider pfet pairs (W 48) made every corner worse (+15.9, +16.5 and +24.1 ps), and a 0.4 V drop with them worse again. These three runs are the attempts on the rows pump_zero_crossing and pump_slope_match.
 
+Integrator recovery at the start of the sweep
+   At ff_hot the first pulses after the integrator's reset moved V_int by 150 mV, and the summing node took five cycles to come back within 1 mV, so with three settle cycles the first points near zero lead read as wrong-way steps (one at ff_hot and two at 125 C in the CI-style ``signoff run`` of the working tree before this change). The deck now settles for six cycles, and no corner or temperature shows a wrong-way step. In steady cycles the summing node is back within 1 mV of its final level before each edge.
+
+Zero crossing against the driver sizes
+   The zero crossing of the rebuilt pump lies a few ps positive and moves by several ps with each driver size, in ways that don't track over corners and temperature. With six settle cycles, as trials: a stronger pfet-pair pull-up to vdd (W 3 against W 1.5) gave +3.7, +6.8 and +8.5 ps at tt, ss_cold and ff_hot, -3.7 ps at -40 C and +8.0 ps at 125 C, with the slopes within 0.3 to 3.8 %. Stronger pull-downs to von_p (W 48 and 64) gave +9.2 and +13.9 ps at tt, weaker ones (W 24 and 16) +2.7 and +2.3 ps at tt but +10.4 and +16.1 ps at ff_hot. A slower rise of the UP off-side path (W 4 and 5.5 against W 8) shifted every corner negative, by 15 to 23 ps at W 4, more at cold, while the offset it was to cancel is largest at ss_cold and at 125 C. Rails of three units in place of one held von_p within 50 mV over the sweep, but gave +10.3 ps and 6.1 % at ss_cold. The pull-up of W 2.2 was kept: ``signoff sim signoff/emetra.toml pump_transfer`` on the committed tree gives +3.47, +2.60 and +3.11 ps at tt, ss_cold and ff_hot, -3.69 ps at -40 C and +5.76 ps at 125 C, with slopes within 0.21 to 1.76 %, no wrong-way step and at most 6.82 ps on the five mismatch seeds. The zero crossing at tt, ff_hot and both temperature ends misses its 3 ps. The DC match of the pump (next notes) and the edge charge of the pairs are entangled here: at tt I_up exceeds I_dn by 2.5 %, which alone would put the zero about 5 ps negative.
+
 Follower offset
    The dummy node's five-transistor follower had W 1 L 1 loads, which left fd far from out and gave 22 to 33 mV of systematic offset. W 4 L 1 loads give 1.5 to 4.6 mV over the corners, with 89 deg of phase margin and 6 MHz of unity gain. That is above the 0.5 mV of the architecture. The zero crossing moved by 0.15 ps per mV of follower offset in a trial with an offset source, because the pairs in saturation do not share charge with the dummy node.
 
 Pump current match at V(out) = VCM
-   The bias block's replicas hold their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side. The pump's units now sit 0.5 V below vdd, so channel-length modulation puts I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match. The bias replica's drain can't move down without taking its cascode into triode, which is what limited ff_hot before. Longer units or a replica of the steering pair in the bias block are the next choices.
+   The bias block's replicas hold their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side. The pump's units now sit 0.5 V below vdd, so channel-length modulation puts I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match (``signoff sim``, schematic). At tt and ss_cold I_up is the larger, at ff_hot I_dn (187 against 199 uA). A 0.3 V drop, close to the replica's, moved the zero crossing to +14 to +20 ps, because the units then reach triode as sp moves during the edges. The bias replica's drain can't move down without taking its cascode into triode, which is what limited ff_hot before. Longer units or a replica of the steering pair in the bias block are the next choices.
 
 Quantizer and phase detector
 ----------------------------
@@ -137,5 +143,10 @@ Loop reads about 48 ps high at tt
 Loop at ff_hot and under mismatch
    In the same run the loop sat at code 7 for all 128 cycles at +300 ps on ff_hot, and read -300 ps as +2.4 ps, so ff_hot reads about 300 ps high. The two mismatch seeds read +300 ps as 507 and 631 ps (mean codes 6.02 and 6.56). At ss_cold (trim 1) both signs read about 33 ps low (+300 ps as 266.6 ps, -300 ps as -332.6 ps). None of these causes is diagnosed yet. ff_hot also has the pump's 5.9 % up and down mismatch from the bias block's pfet replica.
 
+Loop with the rebuilt pump
+   In the ``.ci/run`` of commit 4c493f2 (schematic, 128 judged cycles) the loop read +300 ps 7.43, 4.27 and 4.01 ps off and -300 ps 3.64, 3.07 and 3.09 ps off at tt, ss_cold and ff_hot, so the pump's transfer was the cause of the 45 to 300 ps errors above. The two mismatch seeds read +300 ps 40.7 and 1.04 ps off. On the seed that misses, the per-cycle table shows the loop settling with B leading A by 17 ps on average at the phase detector, while the transfer's zero crossing on five seeds of its own stays within 6.8 ps, so the replica line's uncalibrated half-cells are the first suspect.
+
 CPU time
-   One loop run (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.
+   With the rebuilt pump a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
+
+   One loop run of the first landing (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.
