@@ -80,8 +80,8 @@ Pump switches both off at each edge
 Pump current droops with the dummy node
    The dummy node is held by a 43 kohm divider and a 1 pF capacitor, so it sags by up to 80 mV during a long pulse, and the cascode nodes share that charge with out when the steering changes. Extra width delivers 164 to 186 uA up and 125 to 142 uA down against 196 uA at DC. A 4.3 kohm divider with 3 pF made both sides 180 to 218 uA but moved the zero-width charge to -5 fC, so it was not taken. A follower that holds the dummy node at V(out) is the fix still to be built.
 
-Pump transfer against the lead
-   Unless a note names a ``signoff sim`` run, the pump figures below come from trial runs of a copy of the pump_transfer deck at trim 4 (ngspice, schematic), which were not kept. The pump_transfer deck drives phase detector, pump, bias and integrator from two copies of the line's output buffer and reads the change of V_int in each cycle against the lead of A over B. With the divider-held dummy node and the triode switches it crossed zero at -61.9, -47.6 and -43.1 ps for trims 1, 4 and 7 at tt, with slopes 12.5 % apart and one wrong-way step (``signoff sim`` at tt, schematic). At ss_cold it crossed at about +25 ps with 27 wrong-way steps, and at ff_hot one side rose with the lead. Holding the dummy node with an ideal follower, as a trial, moved the zero to +9.8 ps at tt but left the slopes 21 % apart. During a pulse the summing node moves 100 to 260 mV, the triode switch's source node follows it, and its charge goes to the dummy node when the switch turns back, more of it on the pfet side. A follower can't remove that, so the pump was rebuilt.
+Pump transfer against the edge offset
+   Unless a note names a ``signoff sim`` run, the pump figures below come from trial runs of a copy of the pump_transfer deck at trim 4 (ngspice, schematic), which were not kept. The pump_transfer deck drives phase detector, pump, bias and integrator from two copies of the line's output buffer and reads the change of V_int in each cycle against t(B) - t(A). With the divider-held dummy node and the triode switches it crossed zero at -61.9, -47.6 and -43.1 ps for trims 1, 4 and 7 at tt, with slopes 12.5 % apart and one wrong-way step (``signoff sim`` at tt, schematic). At ss_cold it crossed at about +25 ps with 27 wrong-way steps, and at ff_hot one side rose as A moved ahead. Holding the dummy node with an ideal follower, as a trial, moved the zero to +9.8 ps at tt but left the slopes 21 % apart. During a pulse the summing node moves 100 to 260 mV, the triode switch's source node follows it, and its charge goes to the dummy node when the switch turns back, more of it on the pfet side. A follower can't remove that, so the pump was rebuilt.
 
 Charge of one cycle at default tolerances
    At ngspice's default reltol the charge of one cycle scattered by about 3 fC (15 ps of lead) from cycle to cycle, which the transfer read as wrong-way steps within 50 ps of zero. At reltol 1e-4 the same pump gave a smooth, monotonic transfer. The pump_transfer deck runs at reltol 1e-4.

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from emetra.measure import MeasureError, crossings
+from emetra.measure import MeasureError, check_waveform, crossings
 
 SWEEP_LINE = re.compile(r"^sweep trim (\d+) cycle (\d+) lead_ps (-?\d+(?:\.\d+)?)\s*$")
 SWEEP_START = re.compile(r"^sweep\b")
@@ -43,12 +43,9 @@ def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
     next cycle's. The first settle_cycles cycles and the last, which closes
     the sweep, are not returned. Leads are t_B - t_A in ps and changes in mV.
     """
-    arrays = [np.asarray(x, dtype=float) for x in (time, a_d, b_d, vint)]
-    if len({x.shape for x in arrays}) != 1:
-        raise MeasureError("the waveforms differ in length")
-    if not all(np.all(np.isfinite(x)) for x in arrays):
-        raise MeasureError("the waveforms hold values that are not finite")
-    time, a_d, b_d, vint = arrays
+    time, a_d, b_d, vint = (np.asarray(x, dtype=float) for x in (time, a_d, b_d, vint))
+    for volts in (a_d, b_d, vint):
+        check_waveform(time, volts)
     rise_a = crossings(time, a_d, level, "rise")
     rise_b = crossings(time, b_d, level, "rise")
     count = len(nominal_ps)
@@ -72,7 +69,7 @@ def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
 def transfer_figures(leads_ps, changes_mv, side_ps=50.0):
     """Zero crossing, slope match and wrong-way steps of one transfer sweep.
 
-    V_int falls as A leads, so the change must fall as the lead rises. The
+    V_int falls as A moves ahead of B, so the change must fall as the lead rises. The
     zero crossing is interpolated between the two points that bracket a sign
     change; where several do, the one farthest from zero lead is returned.
     Each side's slope is a least-squares fit over leads of at least side_ps,

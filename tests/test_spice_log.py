@@ -14,11 +14,11 @@ def case(name):
 
 
 @pytest.mark.parametrize("name, method", [
-    ("op_newton_events.log", "newton"),
-    ("op_true_gmin_ring.log", "true gmin stepping"),
-    ("op_true_gmin_loop.log", "true gmin stepping"),
-    ("op_source_after_gmin.log", "source stepping"),
-    ("op_source_after_spice3_gmin.log", "source stepping"),
+    ("op_newton_events.txt", "newton"),
+    ("op_true_gmin_ring.txt", "true gmin stepping"),
+    ("op_true_gmin_loop.txt", "true gmin stepping"),
+    ("op_source_after_gmin.txt", "source stepping"),
+    ("op_source_after_spice3_gmin.txt", "source stepping"),
 ])
 def test_converged_operating_points_pass(name, method):
     print(f"checking {name}")
@@ -26,11 +26,11 @@ def test_converged_operating_points_pass(name, method):
 
 
 @pytest.mark.parametrize("name", [
-    "op_failed.log",
-    "op_failed_events.log",
-    "op_transient_op.log",
-    "op_transient_op_events.log",
-    "op_garbled.log",
+    "op_failed.txt",
+    "op_failed_events.txt",
+    "op_transient_op.txt",
+    "op_transient_op_events.txt",
+    "op_garbled.txt",
 ])
 def test_failed_or_garbled_operating_points_fail(name):
     print(f"checking {name}")
@@ -40,11 +40,11 @@ def test_failed_or_garbled_operating_points_fail(name):
 
 def test_transient_op_is_named_as_the_cause():
     with pytest.raises(spice_log.LogError, match="transient op"):
-        spice_log.operating_point(case("op_transient_op.log"))
+        spice_log.operating_point(case("op_transient_op.txt"))
 
 
 def test_cut_logs_fail():
-    lines = case("op_true_gmin_ring.log").splitlines(keepends=True)
+    lines = case("op_true_gmin_ring.txt").splitlines(keepends=True)
     # Cut after the failed dynamic gmin, inside true gmin, and before the solution
     for end in (2, 3, lines.index("Initial Transient Solution\n")):
         print(f"checking the ring log cut after line {end}")
@@ -53,14 +53,14 @@ def test_cut_logs_fail():
 
 
 def test_two_transients_in_one_log_fail():
-    text = case("op_newton_events.log")
+    text = case("op_newton_events.txt")
     with pytest.raises(spice_log.LogError, match="2 initial transient solutions"):
         spice_log.operating_point(text + text)
 
 
 def test_event_alternations_fail():
     # The warning ngspice gives when the analog and event solutions never agree
-    text = case("op_newton_events.log") + \
+    text = case("op_newton_events.txt") + \
         "Warning: Too many analog/event-driven solution alternations\n"
     with pytest.raises(spice_log.LogError):
         spice_log.operating_point(text)
@@ -84,6 +84,6 @@ def test_empty_and_missing_logs_fail(tmp_path):
     with pytest.raises(spice_log.LogError):
         spice_log.operating_point("")
     with pytest.raises(spice_log.LogError):
-        spice_log.operating_point(spice_log.read_log(CASES / "op_newton_events.log")[:0])
+        spice_log.operating_point(spice_log.read_log(CASES / "op_newton_events.txt")[:0])
     with pytest.raises(spice_log.LogError):
         spice_log.read_log(tmp_path / "absent.log")

@@ -70,7 +70,7 @@ Run the loop on transistors at typical and print the skew it reads:
 
     make loop
 
-Besides the figures, the loop bench writes `cycles.txt` into its run folder, with a row for each clk_a cycle after ring mode: the lead of A_d over B_d at the PFD, V_int just before the strobe and the code. Its progress lines give the CPU seconds of the ring, calibration and loop steps.
+Besides the figures, the loop bench writes `cycles.txt` into its run folder, with a row for each clk_a cycle after ring mode: t(B_d) - t(A_d) at the PFD, V_int just before the strobe and the code. Its progress lines give the CPU seconds of the ring, calibration and loop steps.
 
 Run the tests (the measurement code's own tests, then `signoff run` on every configuration in `signoff/`):
 
