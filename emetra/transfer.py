@@ -69,7 +69,7 @@ def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
 def transfer_figures(leads_ps, changes_mv, side_ps=50.0):
     """Zero crossing, slope match and wrong-way steps of one transfer sweep.
 
-    V_int falls as A moves ahead of B, so the change must fall as the lead rises. The
+    V_int falls as A moves ahead of B, so the change must fall as lead_ps rises. The
     zero crossing is interpolated between the two points that bracket a sign
     change; where several do, the one farthest from zero lead is returned.
     Each side's slope is a least-squares fit over leads of at least side_ps,
