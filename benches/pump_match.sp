@@ -124,11 +124,11 @@ let mismatch_pct = max(mm0, max(mm4, mm7))
 let i_cp_ua = (iu4+id4)/2*1e6
 
 * Find the smallest saturation margin of the units and the steering pairs
-let a0 = v(vdd)-v(xmh.sp)-abs(@m.xmh.xmps0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let a0 = v(vdd)-v(xmh.sp)-abs(@m.xmh.xmps0.msky130_fd_pr__pfet_01v8[vdsat])
 let a1 = v(xmh.sp)-v(out_mh)-abs(@m.xmh.xmup_out.msky130_fd_pr__pfet_01v8[vdsat])
 let a2 = v(xmh.sn)-abs(@m.xmh.xmns0.msky130_fd_pr__nfet_01v8[vdsat])
 let a3 = v(out_mh)-v(xmh.sn)-abs(@m.xmh.xmdn_out.msky130_fd_pr__nfet_01v8[vdsat])
-let a4 = v(vdd)-v(xml.sp)-abs(@m.xml.xmps0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let a4 = v(vdd)-v(xml.sp)-abs(@m.xml.xmps0.msky130_fd_pr__pfet_01v8[vdsat])
 let a5 = v(xml.sp)-v(out_ml)-abs(@m.xml.xmup_out.msky130_fd_pr__pfet_01v8[vdsat])
 let a6 = v(xml.sn)-abs(@m.xml.xmns0.msky130_fd_pr__nfet_01v8[vdsat])
 let a7 = v(out_ml)-v(xml.sn)-abs(@m.xml.xmdn_out.msky130_fd_pr__nfet_01v8[vdsat])

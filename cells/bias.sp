@@ -18,29 +18,43 @@ xms2 st vdd sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps
 xms4 sm vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms3 g2 st vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Units: nfet W 16 L 1 and pfet W 40 L 1, copies of the pump's sink and source units, 25 uA each
+* Each reference unit's drain is set where its pump twin's drain sits: the cascode gates come from
+* copies of the pump's rails, and the cascodes are the pump's steering devices at about its density,
+* so channel-length modulation cancels between reference and pump (pump_match)
+
 * Feed the nfet reference stack (two core units, 25 uA)
 xmn1 bias_n pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 bias_n pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn3 bias_n bias_nc nmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W 4 L 0.15: the pump's nfet steering device, widened from 1.5 so that nmid meets sn over the corners
+xmn3 bias_n bias_nc nmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn4 nmid bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Set the nfet cascode gate
-xmc3 bias_nc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W 1 L 2: small diode, source of the pump sinks near 0.25 V
-xmc4 bias_nc bias_nc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Set the nfet cascode gate from a copy of the pump's nfet rail
+* The pump's rail resistor carries eleven eighths of a unit: 25 uA through the diode and 9.4 uA beside it
+xmc3 bias_nc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc4 bias_nc bias_nc rnc vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmc7 rnc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W 0.35 L 7.7: the pump's nfet rail resistor, 0.3 V at 34 uA
+xrnc rnc vss vss sky130_fd_pr__res_high_po w=0.35 l=7.7
 
 * Mirror the nfet stack into the pfet reference stack
-xmr1 bias_p bias_nc nmid2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Regular-Vt pfet units: their Vsg exceeds the 0.5 V drain drop, so the cascode stays saturated at ff_hot
+xmr1 bias_p bias_nc nmid2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr2 nmid2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmr3 bias_p bias_pc pmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmr4 pmid2 bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* W 2.5 L 0.15: the pump's pfet steering device, narrowed from 4 so that pmid2 meets sp over the corners
+xmr3 bias_p bias_pc pmid2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmr4 pmid2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Set the pfet cascode gate
-xmc5 bias_pc bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc6 bias_pc bias_pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Set the pfet cascode gate from a copy of the pump's pfet rail, the same way
+xmc6 bias_pc bias_pc rpc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 0.35 L 13.5: the pump's pfet rail resistor, 0.5 V at 34 uA
+xrpc vdd rpc vss sky130_fd_pr__res_high_po w=0.35 l=13.5
+xmc5 bias_pc bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmc8 rpc bias_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Sink the OTA reference
-xmo1 ibias_ota bias_nc nmid3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1 ibias_ota bias_nc nmid3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo2 nmid3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Wire estimates
@@ -49,6 +63,8 @@ cw2 vr vss 1f
 cw3 pd vss 1f
 cw4 st vss 0.5f
 cw13 sm vss 0.5f
+cw14 rnc vss 0.5f
+cw15 rpc vss 0.5f
 cw5 nmid vss 0.5f
 cw6 nmid2 vss 0.5f
 cw7 pmid2 vss 0.5f

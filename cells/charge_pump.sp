@@ -3,32 +3,33 @@
 
 * Source units, four fixed and seven trimmed
 * W 40 L 1: exact copy of the bias reference unit, 25 uA each
-xmps0 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps1 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps2 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps3 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps4 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps5 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps6 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps7 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps8 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps9 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps10 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Regular Vt: Vsg stays above the 0.5 V drain drop, so the bias block's cascoded reference can sit at sp
+xmps0 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps1 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps2 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps3 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps4 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps5 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps6 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps7 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps8 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps9 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+xmps10 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
 
 
 * Sink units
 * W 16 L 1: exact copy of the bias reference unit, 25 uA each
-xmns0 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns1 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns2 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns3 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns4 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns5 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns6 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns7 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns8 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns9 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmns10 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns0 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns1 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns2 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns3 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns4 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns5 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns6 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns7 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns8 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns9 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmns10 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
 
 
 * Steer each current to out or to the dummy node
@@ -40,29 +41,31 @@ xmdn_out out gate_dn_out sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48
 xmdn_dum dummy gate_dn_dum sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * Buffer each phase detector output with the same inverter, so its four outputs are loaded alike
-xbup u1 up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbun u1 up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbubp ub1 up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbubn ub1 up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbdp d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbdn d1 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbdbp db1 dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbdbn db1 dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Stages about twice the first cut's (3/1.5, 16/8, 30/15): at 2/1, 8/4 and 10/5 the pair gates moved
+* about 150 ps after the phase detector edge at tt, as late as the 150 to 250 ps reset pulse itself
+xbup u1 up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbun u1 up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbubp ub1 up_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbubn ub1 up_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbdp d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbdn d1 dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbdbp db1 dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbdbn db1 dn_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Time both pairs from the rising phase detector edges
 * A skew between q and q_b then widens UP and DN alike. Taken from opposite edges, it would enter them with opposite signs.
-xu2p u2 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2n u2 u1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xub2p ub2 ub1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xub2n ub2 ub1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdb2p db2 db1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdb2n db2 db1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdb3p db3 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdb3n db3 db2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xu2p u2 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xu2n u2 u1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xub2p ub2 ub1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xub2n ub2 ub1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdb2p db2 db1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdb2n db2 db1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xdb3p db3 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdb3n db3 db2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Drive the pfet pair between von_p and vdd, falling fast and rising slowly
 * Make before break: the pair never turns off together, so sp never leaves its level
@@ -77,20 +80,41 @@ xgdn gate_dn_out d3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 xgdbp gate_dn_dum db3 von_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xgdbn gate_dn_dum db3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Set the pairs' on levels from replicas at the pump's current density
-* Each replica's source sits a resistor drop from its rail, so the units keep their saturation margin
+* Set the pairs' on levels from replicas of an eighth of the pump
+* Each replica diode carries an eighth of the enabled units, so its Vgs follows the pair's at every trim
+* Each resistor carries an eighth of all eleven units at every trim, so sp and sn stay put
 * Bypass each resistor, so that the gate edges see only the replica's 1/gm
-* W 4 and 1.5: an eighth of each pair device, at one 25 uA unit
+* W 4 and 1.5: an eighth of each pair device
 xrp von_p von_p rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W 0.35 L 19: 20 kohm, 0.5 V
-xrrp vdd rp vss sky130_fd_pr__res_high_po w=0.35 l=19
+* W 0.35 L 13.5: 14.5 kohm, 0.5 V at 34 uA
+xrrp vdd rp vss sky130_fd_pr__res_high_po w=0.35 l=13.5
 xcrrp vdd rp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrps von_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Eighths of the sink units: four fixed, then the trim groups, each steered to the diode when enabled
+xrps von_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.320 as=2.320 pd=16.58 ps=16.58
+xrps0 rs0 bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xrps1 rs1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xrps2 rs2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.320 as=2.320 pd=16.58 ps=16.58
+xrs0n von_p trim0 rs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs0p rp trim0 rs0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs1n von_p trim1 rs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrs1p rp trim1 rs1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrs2n von_p trim2 rs2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
+xrs2p rp trim2 rs2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
 xrn von_n von_n rn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* W 0.35 L 11: 12 kohm, 0.3 V
-xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=11
+* W 0.35 L 7.7: 8.7 kohm, 0.3 V at 34 uA
+xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=7.7
 xcrrn rn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrns von_n bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Eighths of the source units, steered the same way
+xrns von_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.800 as=5.800 pd=40.58 ps=40.58
+xrns0 rn0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.450 as=1.450 pd=10.58 ps=10.58
+xrns1 rn1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xrns2 rn2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.800 as=5.800 pd=40.58 ps=40.58
+xrn0p von_n trim_b0 rn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrn0n rn trim_b0 rn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrn1p von_n trim_b1 rn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrn1n rn trim_b1 rn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrn2p von_n trim_b2 rn2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
+xrn2n rn trim_b2 rn2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
 * 45 um square: each gate edge moves its rail by about 10 mV
 xcrp von_p vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcrn von_n vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -107,11 +131,12 @@ xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcs out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Switch trim bit 0
-* bias_p reaches 1.6 V at ff_hot, so its pass switch is a full transmission gate
+* bias_p reaches 1.0 V at ff_hot, so its pass switch is a full transmission gate
+* Regular-Vt pfet in it: an lvt one, off, leaked 0.4 uA from vdd into bias_p at ff_hot
 xmti0p trim_b0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmti0n trim_b0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp0a gp0 trim0 bias_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtp0c gp0 trim_b0 bias_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtp0c gp0 trim_b0 bias_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp0b gp0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn0a gn0 trim0 bias_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn0b gn0 trim_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -120,7 +145,7 @@ xmtn0b gn0 trim_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmti1p trim_b1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmti1n trim_b1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp1a gp1 trim1 bias_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtp1c gp1 trim_b1 bias_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtp1c gp1 trim_b1 bias_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp1b gp1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn1a gn1 trim1 bias_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn1b gn1 trim_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -129,7 +154,7 @@ xmtn1b gn1 trim_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmti2p trim_b2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmti2n trim_b2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp2a gp2 trim2 bias_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtp2c gp2 trim_b2 bias_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtp2c gp2 trim_b2 bias_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtp2b gp2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn2a gn2 trim2 bias_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtn2b gn2 trim_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -156,6 +181,12 @@ cw16 von_p vss 5f
 cw17 von_n vss 5f
 cw18 rp vss 0.5f
 cw19 rn vss 0.5f
+cw32 rs0 vss 0.5f
+cw33 rs1 vss 0.5f
+cw34 rs2 vss 0.5f
+cw35 rn0 vss 0.5f
+cw36 rn1 vss 0.5f
+cw37 rn2 vss 0.5f
 cw22 dummy vss 5f
 cw23 gp0 vss 1f
 cw24 gp1 vss 1f
