@@ -11,6 +11,9 @@ sys.path.insert(0, str(ROOT))
 from emetra import measure, spice_log, transfer  # noqa: E402
 
 SETTLE_CYCLES = 6
+# The calibration picks the trim at each corner (1 at ss_cold, 4 at tt, 7 at ff_hot in the CI runs), so the
+# transfer is judged at the two ends and the middle
+TRIMS = [1, 4, 7]
 
 
 def main():
@@ -19,9 +22,11 @@ def main():
     text = spice_log.read_log(folder / "run.log")
 
     # Refuse a sweep that starts from a failed operating point
-    method = spice_log.operating_point(text)
-    print(f"pump_transfer: operating point by {method}", file=sys.stderr)
     schedule = transfer.read_schedule(text)
+    if sorted(schedule) != TRIMS:
+        raise measure.MeasureError(f"the deck swept trims {sorted(schedule)}, not {TRIMS}")
+    method = spice_log.operating_point(text, transients=len(TRIMS))
+    print(f"pump_transfer: operating points by {method}", file=sys.stderr)
 
     # Measure each trim's sweep
     worst = {"zero_offset_ps": 0.0, "slope_mismatch_pct": 0.0}

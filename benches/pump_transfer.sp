@@ -74,8 +74,8 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* Sweep the mid trim, in a run under 1 us so that the 6-digit PWL times keep 1 ps
-set trims = ( 4 )
+* Sweep trims 1, 4 and 7, each in a run under 1 us so that the 6-digit PWL times keep 1 ps
+set trims = ( 1 4 7 )
 set leads = ( 0 5 -5 10 -10 15 -15 20 -20 25 -25 30 -30 35 -35 40 -40 45 -45 50 -50 )
 set leads = ( $leads 100 -100 150 -150 200 -200 250 -250 300 -300 350 -350 400 -400 )
 foreach trim $trims

@@ -102,13 +102,22 @@ Integrator recovery at the start of the sweep
    At ff_hot the first pulses after the integrator's reset moved V_int by 150 mV, and the summing node took five cycles to come back within 1 mV, so with three settle cycles the first points near zero lead read as wrong-way steps (one at ff_hot and two at 125 C in the CI-style ``signoff run`` of the working tree before this change). The deck now settles for six cycles, and no corner or temperature shows a wrong-way step. In steady cycles the summing node is back within 1 mV of its final level before each edge.
 
 Zero crossing against the driver sizes
-   The zero crossing of the rebuilt pump lies a few ps positive and moves by several ps with each driver size, in ways that don't track over corners and temperature. With six settle cycles, as trials: a stronger pfet-pair pull-up to vdd (W 3 against W 1.5) gave +3.7, +6.8 and +8.5 ps at tt, ss_cold and ff_hot, -3.7 ps at -40 C and +8.0 ps at 125 C, with the slopes within 0.3 to 3.8 %. Stronger pull-downs to von_p (W 48 and 64) gave +9.2 and +13.9 ps at tt, weaker ones (W 24 and 16) +2.7 and +2.3 ps at tt but +10.4 and +16.1 ps at ff_hot. A slower rise of the UP off-side path (W 4 and 5.5 against W 8) shifted every corner negative, by 15 to 23 ps at W 4, more at cold, while the offset it was to cancel is largest at ss_cold and at 125 C. Rails of three units in place of one held von_p within 50 mV over the sweep, but gave +10.3 ps and 6.1 % at ss_cold. The pull-up of W 2.2 was kept: ``signoff sim signoff/emetra.toml pump_transfer`` on the committed tree gives +3.47, +2.60 and +3.11 ps at tt, ss_cold and ff_hot, -3.69 ps at -40 C and +5.76 ps at 125 C, with slopes within 0.21 to 1.76 %, no wrong-way step and at most 6.82 ps on the five mismatch seeds. The zero crossing at tt, ff_hot and both temperature ends misses its 3 ps. The DC match of the pump (next notes) and the edge charge of the pairs are entangled here: at tt I_up exceeds I_dn by 2.5 %, which alone would put the zero about 5 ps negative.
+   The zero crossing of the rebuilt pump lies a few ps positive and moves by several ps with each driver size, in ways that don't track over corners and temperature. With six settle cycles, as trials: a stronger pfet-pair pull-up to vdd (W 3 against W 1.5) gave +3.7, +6.8 and +8.5 ps at tt, ss_cold and ff_hot, -3.7 ps at -40 C and +8.0 ps at 125 C, with the slopes within 0.3 to 3.8 %. Stronger pull-downs to von_p (W 48 and 64) gave +9.2 and +13.9 ps at tt, weaker ones (W 24 and 16) +2.7 and +2.3 ps at tt but +10.4 and +16.1 ps at ff_hot. A slower rise of the UP off-side path (W 4 and 5.5 against W 8) shifted every corner negative, by 15 to 23 ps at W 4, more at cold, while the offset it was to cancel is largest at ss_cold and at 125 C. Rails of three units in place of one held von_p within 50 mV over the sweep, but gave +10.3 ps and 6.1 % at ss_cold. The pull-up of W 2.2 was kept: ``signoff sim signoff/emetra.toml pump_transfer`` on commit 4c493f2 gave +3.47, +2.60 and +3.11 ps at tt, ss_cold and ff_hot, -3.69 ps at -40 C and +5.76 ps at 125 C, with slopes within 0.21 to 1.76 %, no wrong-way step and at most 6.82 ps on the five mismatch seeds. The zero crossing at tt, ff_hot and both temperature ends misses its 3 ps. The DC match of the pump (next notes) and the edge charge of the pairs are entangled here: at tt I_up exceeds I_dn by 2.5 %, which alone would put the zero about 5 ps negative.
 
 Follower offset
    The dummy node's five-transistor follower had W 1 L 1 loads, which left fd far from out and gave 22 to 33 mV of systematic offset. W 4 L 1 loads give 1.5 to 4.6 mV over the corners, with 89 deg of phase margin and 6 MHz of unity gain. That is above the 0.5 mV of the architecture. The zero crossing moved by 0.15 ps per mV of follower offset in a trial with an offset source, because the pairs in saturation do not share charge with the dummy node.
 
 Pump current match at V(out) = VCM
-   The bias block's replicas hold their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side. The pump's units now sit 0.5 V below vdd, so channel-length modulation puts I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match (``signoff sim``, schematic). At tt and ss_cold I_up is the larger, at ff_hot I_dn (187 against 199 uA). A 0.3 V drop, close to the replica's, moved the zero crossing to +14 to +20 ps, because the units then reach triode as sp moves during the edges. The bias replica's drain can't move down without taking its cascode into triode, which is what limited ff_hot before. Longer units or a replica of the steering pair in the bias block are the next choices.
+   The bias block's replicas held their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side, while the pump's units sit 0.5 V below vdd, so channel-length modulation put I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match (``signoff sim``, schematic). A 0.3 V rail drop, close to the replica's, moved the zero crossing to +14 to +20 ps, because the units then reach triode as sp moves during the edges (attempt 1). The lvt pfet units made a matched reference impossible: their Vsg (0.37 V at ff_hot, 0.79 V at ss_cold) lies below the 0.5 V drain drop at ff_hot, so no cascode above the reference unit can stay saturated. Regular-Vt units (Vsg 0.97 to 1.24 V) with cascodes that copy the pump's steering devices, gated from copies of the pump's rails, gave 0.70, 0.97 and 0.33 % (attempt 2, trial copies of the tree, not kept). What was left moved with the trim: the pairs' Vgs changes with the enabled current, so sn moved 70 to 80 mV from trim 0 to 7 and the sink units' current by 0.9 %. A pfet reference first, with lvt W 12 L 2 units or regular L 2 units, did not start at ss_cold in the operating point or left the units at the edge of triode at ff_hot (attempt 3, not kept). The pump now sets each rail from an eighth-scale replica whose diode carries an eighth of the enabled units while its resistor carries an eighth of all eleven, so sp and sn stay within 10 to 60 mV over the trims, and the bias block's replica resistors carry the same 34 uA. Cascode widths of 4 (nfet) and 2.5 um (pfet) in place of the exact eighths center the corners: ``signoff sim signoff/emetra.toml pump_match`` on commit afac1f1 gives 0.08, 0.54 and 0.66 % at tt, ss_cold and ff_hot (limit 0.5 %), with 148 to 168 mV of headroom. The rest follows the corner: the replica cascodes run at a different Vds from the steering devices that they copy, so DIBL differs by 10 to 60 mV between them. A replica branch whose node is forced to V(out) by an amplifier would remove that term; it is not built.
+
+Trim switch leakage at ff_hot
+   The trim switches passed bias_p to the trimmed units through an lvt pfet. Off, at 125 C on the ff models, each of them leaked 0.42 uA from its vdd-tied side into bias_p, so bias_p rose with every switch that was off: with the eight pumps of pump_match on one bias block, the pfet reference carried 16.5 uA against 20.9 uA in its nfet twin, and I_up fell 23 % below I_dn. In the core, trim 4 leaves two switches off, about 0.85 uA against 25 uA. A regular-Vt pfet leaks 13 pA there. The switch's pfet is now regular Vt, which still passes bias_p, 1.0 V at ff_hot.
+
+Zero crossing after the current match
+   With I_up and I_dn matched, the DC mismatch no longer cancelled part of the switching offset: the transfer crossed zero at +5.34, +8.37 and +2.66 ps at tt, ss_cold and ff_hot, and at -3.12 and +7.24 ps at -40 and 125 C (``signoff sim`` of trial copies, schematic). A zero-lead cycle at tt with the out-side pair devices' drain currents saved showed the cause. The pairs' gates moved about 150 ps after the phase detector's edge, as late as the reset pulse itself, and while both devices of a pair conducted, sp fell 70 mV and sn rose 110 mV. The out-side currents then peaked at 480 uA (up) and 770 uA (down) instead of 200 uA, and the down side delivered 1.4 fC more than the up side (36.4 against 35.0 fC). The charge comes from the capacitance of the units' drains, and it is not repaid before the pulse ends. Doubling the predrivers and the phase detector buffers (3/1.5, 16/8, 30/15 against 2/1, 8/4, 10/5) moved the gates earlier and gave +1.03, +2.56 and -2.69 ps at the corners and -5.90 and +2.60 ps at -40 and 125 C (``signoff sim signoff/emetra.toml pump_transfer`` on commit afac1f1, schematic). A stronger slow edge on the nfet pair (W 1.8 and 2.5 against 1.5) shifted every case negative by about 1.3 ps per 0.3 um, and a weaker one on the pfet pair (W 1.5 against 2.2) positive. A uniform shift can't close a 8.5 ps spread between tt and ss_cold at -40 C. The five mismatch seeds at tt now reach 9.59 ps (limit 8 ps), against 6.82 ps before. Cascoded units, which keep the units' drain capacitance off the pairs' common source, or gate drivers of smaller swing are the next choices.
+
+Transfer at the low trim
+   In a ``signoff sim`` of commit afac1f1 (schematic) the loop read +300 ps 12.8 ps high and -300 ps 14.0 ps high at ss_cold, where the calibration picked trim 1, while tt and ff_hot (trims 4 and 7) stayed within 5.2 ps. The per-cycle tables show the loop at ss_cold settling with a mean lead of -31 and -23 ps at the phase detector, against +1.5 and -2.1 ps at tt. The transfer bench judged trim 4 only. A copy of its deck with trims 1, 4 and 7 gave at trim 1 -11.1, -22.6 and -9.0 ps at tt, ss_cold and ff_hot, -32.1 and -7.8 ps at -40 and 125 C, slopes 4.1 to 7.9 % apart and a wrong-way step at ss_cold; at trim 7 +4.1, +5.6 and +0.1 ps. The drain capacitance of all eleven units stays on sp and sn whatever the trim, so the charge that it feeds through the pairs at each edge stays while the current falls to 125 uA at trim 1, and the offset in ps grows. Faster slow edges on both pairs (pull-up W 4.4, pull-down W 3) gave -16.3, -38.1 and -1.5 ps at trim 1, worse at ss_cold (trial copy, not kept). The bench now sweeps trims 1, 4 and 7, and its rows take the worst of them.
 
 Quantizer and phase detector
 ----------------------------

@@ -26,15 +26,16 @@ def read_log(path):
         raise LogError(f"can't read {path}: {error}") from error
 
 
-def operating_point(text):
-    """How ngspice reached the operating point of the log's one transient.
+def operating_point(text, transients=1):
+    """How ngspice reached the operating points of the log's transients.
 
     Returns "newton" when the first Newton solve converged, or the stepping
     method that converged after any earlier ones failed. Raises LogError
     when every method failed, when the start state came from ngspice's
     transient op (a pseudo-transient that ends wherever it stops, not a
     solved operating point), or when the log is empty, cut short or holds
-    a method with no outcome.
+    a method with no outcome, or when the log holds another number of
+    transients than the deck runs.
     """
     if not text.strip():
         raise LogError("the log is empty")
@@ -65,6 +66,7 @@ def operating_point(text):
         raise LogError(f"{last[0]} stepping failed and no later method converged")
 
     solutions = len(SOLUTION.findall(text))
-    if solutions != 1:
-        raise LogError(f"the log reports {solutions} initial transient solutions, not one")
+    if solutions != transients:
+        expected = "one" if transients == 1 else str(transients)
+        raise LogError(f"the log reports {solutions} initial transient solutions, not {expected}")
     return f"{last[0]} stepping" if last else "newton"

@@ -58,6 +58,16 @@ def test_two_transients_in_one_log_fail():
         spice_log.operating_point(text + text)
 
 
+def test_each_transient_of_a_sweep_counts():
+    # A deck that runs one transient a trim gives one solution each
+    text = case("op_newton_events.txt")
+    assert spice_log.operating_point(text * 3, transients=3) == "newton"
+    with pytest.raises(spice_log.LogError, match="2 initial transient solutions, not 3"):
+        spice_log.operating_point(text * 2, transients=3)
+    with pytest.raises(spice_log.LogError, match="4 initial transient solutions, not 3"):
+        spice_log.operating_point(text * 4, transients=3)
+
+
 def test_event_alternations_fail():
     # The warning ngspice gives when the analog and event solutions never agree
     text = case("op_newton_events.txt") + \
