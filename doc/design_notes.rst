@@ -155,7 +155,10 @@ Loop at ff_hot and under mismatch
 Loop with the rebuilt pump
    In the ``.ci/run`` of commit 4c493f2 (schematic, 128 judged cycles) the loop read +300 ps 7.43, 4.27 and 4.01 ps off and -300 ps 3.64, 3.07 and 3.09 ps off at tt, ss_cold and ff_hot, so the pump's transfer was the cause of the 45 to 300 ps errors above. The two mismatch seeds read +300 ps 40.7 and 1.04 ps off. On the seed that misses, the per-cycle table shows the loop settling with B leading A by 17 ps on average at the phase detector, while the transfer's zero crossing on five seeds of its own stays within 6.8 ps, so the replica line's uncalibrated half-cells are the first suspect.
 
+Loop with the matched pump
+   In the ``.ci/run`` of commit e1e8df1 (schematic, 128 judged cycles) the loop read +300 ps 4.27, 12.84 and 5.19 ps off and -300 ps 2.68, 14.04 and 4.27 ps off at tt, ss_cold and ff_hot, against 7.43, 4.27 and 4.01 and 3.64, 3.07 and 3.09 ps with the unmatched pump. At ss_cold both signs read about 13 ps high: the calibration picked trim 1 there, where the transfer crosses zero at -22.6 ps (previous note), and the per-cycle tables settle with a mean lead of -31 and -23 ps at the phase detector. The two mismatch seeds read 40.7 and 10.2 ps off, against 40.7 and 1.0 ps.
+
 CPU time
-   With the rebuilt pump a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
+   In the ``.ci/run`` of commit e1e8df1 a loop run took 13.6 to 20.9 CPU minutes (ss_cold the longest), eight runs side by side on 8 cores, and the whole run 170 CPU minutes, the pump transfer now sweeping three trims. With the rebuilt pump before its current match a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
 
    One loop run of the first landing (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.
