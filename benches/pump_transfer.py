@@ -21,7 +21,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = spice_log.read_log(folder / "run.log")
 
-    # Refuse a sweep that starts from a failed operating point
+    # Refuse a sweep that missed a trim or started from a failed operating point
     schedule = transfer.read_schedule(text)
     if sorted(schedule) != TRIMS:
         raise measure.MeasureError(f"the deck swept trims {sorted(schedule)}, not {TRIMS}")

@@ -67,6 +67,5 @@ def operating_point(text, transients=1):
 
     solutions = len(SOLUTION.findall(text))
     if solutions != transients:
-        expected = "one" if transients == 1 else str(transients)
-        raise LogError(f"the log reports {solutions} initial transient solutions, not {expected}")
+        raise LogError(f"the log reports {solutions} initial transient solutions, not {transients}")
     return f"{last[0]} stepping" if last else "newton"
