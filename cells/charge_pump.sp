@@ -2,39 +2,40 @@
 .subckt charge_pump up up_b dn dn_b trim0 trim1 trim2 out bias_p bias_pc bias_n bias_nc ibias_cp vdd vss
 
 * Source units, four fixed and seven trimmed
-* W 40 L 1: exact copy of the bias reference unit, 25 uA each
-* Regular Vt: Vsg stays above the 0.5 V drain drop, so the bias block's cascoded reference can sit at sp
-xmps0 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps1 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps2 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps3 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps4 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps5 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps6 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps7 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps8 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps9 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
-xmps10 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.600 as=11.600 pd=80.58 ps=80.58
+* W 10 L 1: exact copy of the bias reference unit, 25 uA each
+* Narrow, because the drain capacitance of all eleven stays on sp at every trim. At W 40 the charge it fed
+* through the pair at each edge moved the zero crossing by 23 ps at trim 1.
+xmps0 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps1 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps2 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps3 sp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps4 sp gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps5 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps6 sp gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps7 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps8 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps9 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
+xmps10 sp gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
 
 
 * Sink units
-* W 16 L 1: exact copy of the bias reference unit, 25 uA each
-xmns0 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns1 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns2 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns3 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns4 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns5 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns6 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns7 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns8 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns9 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmns10 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+* W 4 L 1: exact copy of the bias reference unit, 25 uA each, narrow for the same reason
+xmns0 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns1 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns2 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns3 sn bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns4 sn gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns5 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns6 sn gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns7 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns8 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns9 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmns10 sn gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 
 * Steer each current to out or to the dummy node
 * The pairs stay in saturation, so sp and sn do not follow out and no charge is shared with it
-* W 32: about 0.25 V overdrive at 200 uA, so the pair stays saturated with the units 0.5 V below vdd
+* W 32: the pfet pair's Vsg keeps the units 0.3 V below vdd at ss_cold, where its gate rail bottoms out near 0.1 V
 xmup_out out gate_up_out sp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 xmup_dum dummy gate_up_dum sp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 xmdn_out out gate_dn_out sn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
@@ -67,18 +68,19 @@ xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 xdb3p db3 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xdb3n db3 db2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* Drive the pfet pair between von_p and vdd, falling fast and rising slowly
+* Drive the pfet pair between von_p and vdd, falling fast and rising more slowly
 * Make before break: the pair never turns off together, so sp never leaves its level
-xgup gate_up_out u2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* Pull-up W 6: at W 2.2 the off-going gate took 180 ps of the 212 ps reset pulse to rise
+xgup gate_up_out u2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgun gate_up_out u2 von_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xgubp gate_up_dum ub2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xgubp gate_up_dum ub2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgubn gate_up_dum ub2 von_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Drive the nfet pair between vss and von_n, rising fast and falling slowly
+* Drive the nfet pair between vss and von_n, rising fast and falling more slowly
 xgdp gate_dn_out d3 von_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xgdn gate_dn_out d3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xgdn gate_dn_out d3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgdbp gate_dn_dum db3 von_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xgdbn gate_dn_dum db3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xgdbn gate_dn_dum db3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Set the pairs' on levels from replicas of an eighth of the pump
 * Each replica diode carries an eighth of the enabled units, so its Vgs follows the pair's at every trim
@@ -86,14 +88,14 @@ xgdbn gate_dn_dum db3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 * Bypass each resistor, so that the gate edges see only the replica's 1/gm
 * W 4 and 1.5: an eighth of each pair device
 xrp von_p von_p rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W 0.35 L 13.5: 14.5 kohm, 0.5 V at 34 uA
-xrrp vdd rp vss sky130_fd_pr__res_high_po w=0.35 l=13.5
+* W 0.35 L 18: 19 kohm, 0.66 V at 34 uA, so the W 10 units keep their margin at tt and ff_hot
+xrrp vdd rp vss sky130_fd_pr__res_high_po w=0.35 l=18
 xcrrp vdd rp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Eighths of the sink units: four fixed, then the trim groups, each steered to the diode when enabled
-xrps von_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.320 as=2.320 pd=16.58 ps=16.58
-xrps0 rs0 bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xrps1 rs1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
-xrps2 rs2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.320 as=2.320 pd=16.58 ps=16.58
+xrps von_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xrps0 rs0 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrps1 rs1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xrps2 rs2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xrs0n von_p trim0 rs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrs0p rp trim0 rs0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrs1n von_p trim1 rs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -105,10 +107,10 @@ xrn von_n von_n rn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=7.7
 xcrrn rn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Eighths of the source units, steered the same way
-xrns von_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.800 as=5.800 pd=40.58 ps=40.58
-xrns0 rn0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.450 as=1.450 pd=10.58 ps=10.58
-xrns1 rn1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58
-xrns2 rn2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.800 as=5.800 pd=40.58 ps=40.58
+xrns von_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.450 as=1.450 pd=10.58 ps=10.58
+xrns0 rn0 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.08 ps=3.08
+xrns1 rn1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrns2 rn2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.450 as=1.450 pd=10.58 ps=10.58
 xrn0p von_n trim_b0 rn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrn0n rn trim_b0 rn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrn1p von_n trim_b1 rn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -8,7 +8,7 @@ xf2 out inn ft vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20
 xf3 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf4 out fd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * One unit, 25 uA, so the output can take what a 400 ps lead leaves on the dummy node
-xf5 ft bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.640 as=4.640 pd=32.58 ps=32.58
+xf5 ft bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * Wire estimates
 cw0 fd vss 0.5f

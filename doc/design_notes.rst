@@ -119,6 +119,18 @@ Zero crossing after the current match
 Transfer at the low trim
    In a ``signoff sim`` of commit afac1f1 (schematic) the loop read +300 ps 12.8 ps high and -300 ps 14.0 ps high at ss_cold, where the calibration picked trim 1, while tt and ff_hot (trims 4 and 7) stayed within 5.2 ps. The per-cycle tables show the loop at ss_cold settling with a mean lead of -31 and -23 ps at the phase detector, against +1.5 and -2.1 ps at tt. The transfer bench judged trim 4 only. A copy of its deck with trims 1, 4 and 7 gave at trim 1 -11.1, -22.6 and -9.0 ps at tt, ss_cold and ff_hot, -32.1 and -7.8 ps at -40 and 125 C, slopes 4.1 to 7.9 % apart and a wrong-way step at ss_cold; at trim 7 +4.1, +5.6 and +0.1 ps. The drain capacitance of all eleven units stays on sp and sn whatever the trim, so the charge that it feeds through the pairs at each edge stays while the current falls to 125 uA at trim 1, and the offset in ps grows. Faster slow edges on both pairs (pull-up W 4.4, pull-down W 3) gave -16.3, -38.1 and -1.5 ps at trim 1, worse at ss_cold (trial copy, not kept). The bench now sweeps trims 1, 4 and 7, and its rows take the worst of them.
 
+Unit drain capacitance
+   A zero-lead cycle at trim 1 (tt, schematic) showed sp dipping about 70 mV each time both devices of the pfet pair conducted, and recovering through the pair with a time constant near 300 ps, longer than the 212 ps reset pulse. The drain capacitance of all eleven W 40 units (about 330 fF) set that time constant, and it stays on sp at every trim. Units of W 10 (pfet) and W 4 (nfet) at L 1, with the bias block's unit copies and the rails' eighth-scale replicas narrowed alike, brought the three trims within 4 ps of each other at every corner (trial copies of ``pump_transfer``, trims 1, 4 and 7). Units of W 14 and W 20 put the zero crossing back at -11 and -18 ps at ss_cold, trim 1, and units of W 10 at L 0.25 or L 0.5 gave 1.2 to 3.8 % of current mismatch.
+
+Pfet reference squeezed at ss_cold
+   With the narrow units the diode-connected pfet reference in the bias block sat at 0.26 V at ss_cold, so the nfet stack that sets its current was in triode, and I_up was 3.4 % below I_dn there. The pfet reference is now a replica of the pump's source over a replica of its sink, and an amplifier (``bias_match``) drives bias_p until their common drain sits at 0.4 vdd. The first cut sensed that drain against the amplifier's own reference node through 50 kohm, which formed a second, positive loop through the divider, and the broken-loop bench read 8.6 dB of loop gain. ``bias_loop`` now opens the loop at the replica's gate, where the amplifier sees only the replica, and reads 70 to 75 degrees of phase margin with a pump at trim 0 and at trim 7 as its load.
+
+Slow edges of the steering pairs
+   In the same zero-lead cycle the gate of the off-going device took 180 ps to rise (pfet pair) or fall (nfet pair), nearly the whole reset pulse, so most of the charge was delivered while both devices conducted. Pull-ups of W 6 and pull-downs of W 4 in place of W 2.2 and W 1.5 brought the zero crossing within 3.2 ps at the three corners (trial copy), while W 12 and W 8 gave -9 to -13 ps at ss_cold and -40 C. Slowing the nfet pair's driver (second stage W 10/5) moved the zero crossing by 18 ps at ss_cold but only 1.3 ps at ff_hot, so a driver delay is not a usable trim.
+
+Unit margin and the slope at ss_cold
+   With the faster edges the slopes at ss_cold differed by up to 6.1 % at trim 7, where the W 10 pfet units kept only 80 mV of saturation margin, so the summing node's excursion reached their current through the pair. The pfet rail resistor went from L 13.5 to L 18 in the pump and in the bias block's copy, which lowers sp at tt and ff_hot. At ss_cold the rail bottoms out near 0.1 V and the pair's own Vsg sets sp, so the pair stays at W 32 (W 24 cost 25 mV of the units' margin there). The worst slope difference is then 1.4 % (trial copy). A 6 % shorter nfet rail resistor, to center sn on the reference, moved the zero crossing by 6 to 12 ps at ss_cold and -40 C, and a 13 % shorter one by up to 40 ps, far more than the current match explains, so the nfet rail stays at L 7.7.
+
 Quantizer and phase detector
 ----------------------------
 

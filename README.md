@@ -25,7 +25,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 | ota | cells/ota.sp | Two-stage Miller OTA |
 | integrator | cells/integrator.sp | OTA with C_int and an lvt reset switch (a level) |
 | quantizer | cells/quantizer.sp | res_high_po ladder and seven StrongARM comparators with latches |
-| bias | cells/bias.sp | Self-biased reference with start-up |
+| bias | cells/bias.sp | Self-biased reference with start-up, and a loop that matches the pfet reference current to the nfet one (bias_match) |
 | emetra_core | cells/emetra_core.sp | Both lines, dividers, PFD, pump, integrator, quantizer and bias (a level) |
 | emetra_cal | rtl/emetra_cal.sv | Start-up calibration, mapping and code register |
 | emetra_handover | rtl/emetra_handover.sv | Hand-over from ring mode to conversion |
