@@ -170,6 +170,9 @@ Loop with the rebuilt pump
 Loop with the matched pump
    In the ``.ci/run`` of commit e1e8df1 (schematic, 128 judged cycles) the loop read +300 ps 4.27, 12.84 and 5.19 ps off and -300 ps 2.68, 14.04 and 4.27 ps off at tt, ss_cold and ff_hot, against 7.43, 4.27 and 4.01 and 3.64, 3.07 and 3.09 ps with the unmatched pump. At ss_cold both signs read about 13 ps high: the calibration picked trim 1 there, where the transfer crosses zero at -22.6 ps (previous note), and the per-cycle tables settle with a mean lead of -31 and -23 ps at the phase detector. The two mismatch seeds read 40.7 and 10.2 ps off, against 40.7 and 1.0 ps.
 
+Loop with the narrow-unit pump
+   In the ``.ci/run`` of commit 17d51bb (schematic, 128 judged cycles) the loop read +300 ps 5.85, 9.15 and 4.01 ps off and -300 ps 2.06, 7.96 and 3.09 ps off at tt, ss_cold and ff_hot, against 4.27, 12.84 and 5.19 and 2.68, 14.04 and 4.27 ps with the wide units. The transfer's zero crossing at ss_cold, trim 1, went from -22.6 to +3.9 ps, its five mismatch seeds from up to 27.4 ps to within 4.7 ps, and every slope difference to 1.35 % or less. The two loop mismatch seeds read 31.3 and 11.8 ps off.
+
 CPU time
    In the ``.ci/run`` of commit e1e8df1 a loop run took 13.6 to 20.9 CPU minutes (ss_cold the longest), eight runs side by side on 8 cores, and the whole run 170 CPU minutes, the pump transfer now sweeping three trims. With the rebuilt pump before its current match a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
 

@@ -117,7 +117,7 @@ After the first landing the loop was simulated as it stood, and a reviewer read 
      - The pump's dummy node hung on a divider, so it carried I_up - I_dn and the history of the pulses, and the transfer had an offset and the wrong sign for short pulses (+46.6 fC at zero lead at ff_hot, not monotonic at tt).
      - fatal
      - The pump steers with pairs held in saturation, so no switch connects out to another node's voltage, and a follower of the pump's own holds the dummy node at V(out). Both pairs take their timing from the same phase detector edges, and a 1 pF capacitor holds the summing node during the pulses. Narrow units keep the drain capacitance on sp and sn small, the off-going pair device turns off within the reset pulse, and a loop in the bias block (``bias_match``) matches the pfet reference current to the nfet one at every corner.
-     - Bench ``pump_transfer`` with rows pump_zero_crossing, pump_slope_match and pump_monotonic at every corner and at -40 and 125 C, and pump_zero_crossing_mismatch on five seeds. Bench ``pump_follower`` with rows pump_follower_margin and pump_follower_offset, and bench ``bias_loop`` with row bias_match_margin. Built. The zero crossing at -40 C and on the mismatch seeds, the follower's offset and pump_matching are not met yet (see signoff/pending).
+     - Bench ``pump_transfer`` with rows pump_zero_crossing, pump_slope_match and pump_monotonic at every corner and at -40 and 125 C, and pump_zero_crossing_mismatch on five seeds. Bench ``pump_follower`` with rows pump_follower_margin and pump_follower_offset, and bench ``bias_loop`` with row bias_match_margin. Built. In the CI run of commit 17d51bb the zero crossing misses at ss_cold (3.87 ps, trim 1) and at 125 C (5.30 ps, with one wrong-way step), and the follower's offset and pump_matching miss too (see signoff/pending). The mismatch seeds, the slopes and the -40 C crossing are met.
    * - R14
      - The mismatch budget left out the bypass paths and the follower.
      - serious

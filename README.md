@@ -33,33 +33,34 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/emetra.toml` in the `.ci/run` of commit e1e8df1 on a clean clone (8 cores, 23 minutes, 170 CPU minutes). The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/emetra.toml` in the `.ci/run` of commit 17d51bb on a clean clone (8 cores). That run's spec step stopped only because the pump transfer's mismatch row, then on the pending list, was met. Three further loop runs shared the machine during its first 13 minutes, so its CPU figures are high. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Skew error at +300 ps, loop on transistors | 30 ps | 4.27 ps | 12.84 ps | 5.19 ps | met |
-| Skew error at -300 ps, loop on transistors | 30 ps | 2.68 ps | 14.04 ps | 4.27 ps | met |
-| Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 40.7 and 10.2 ps | | | not met, pending |
+| Skew error at +300 ps, loop on transistors | 30 ps | 5.85 ps | 9.15 ps | 4.01 ps | met |
+| Skew error at -300 ps, loop on transistors | 30 ps | 2.06 ps | 7.96 ps | 3.09 ps | met |
+| Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 31.3 and 11.8 ps | | | not met, pending |
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | met |
-| Power while converting | at most 3 mW | 1.84 mW | | | met |
-| CPU time of one loop run | 12 min (budget) | 14.3 to 16.4 min | 18.7 and 20.9 min | 13.6 and 15.4 min | not met, pending |
+| Power while converting | at most 3 mW | 1.87 mW | | | met |
+| CPU time of one loop run | 12 min (budget) | 23.5 to 24.3 min | 29.1 and 30.0 min | 23.1 and 24.0 min | not met, pending (machine shared, see above) |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
-| Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.8 deg | 116.0 deg | 96.3 deg | met |
-| Phase margin in reset, OTA as a follower | at least 55 deg | 56.2 deg | 87.6 deg | 55.5 deg | met |
-| Pump transfer zero crossing, trims 1, 4 and 7 | within 3 ps | -11.09, +1.03, +4.12 ps | -22.55, +2.56, +5.57 ps | -8.97, -2.69, +0.07 ps | not met, pending |
-| Same at -40 C and 125 C (tt), trims 1, 4 and 7 | within 3 ps | -32.09, -5.90, +2.38 ps and -7.75, +2.60, +4.35 ps | | | not met, pending |
-| Pump transfer zero crossing, five mismatch seeds | within 8 ps | trim 1: 9.4 to 27.4 ps off; trim 4: up to 9.6 ps | | | not met, pending |
-| Pump transfer slope match, worst trim (trim 1) | at most 2 % | 4.52 % | 6.42 % | 4.08 % | not met, pending |
-| Same at -40 and 125 C (tt) | at most 2 % | 7.88 and 4.44 % | | | not met, pending |
-| Pump transfer wrong-way steps, all three trims | 0 | 0 | 1 (trim 1) | 0 | not met, pending |
-| Same at -40 and 125 C (tt) | 0 | 0 and 1 (trim 1) | | | not met, pending |
-| Pump I_up against I_dn at V(out) = VCM, trims 0, 4 and 7 | at most 0.5 % | 0.08 % | 0.54 % | 0.66 % | not met, pending |
-| Pump headroom, out at VCM +/- 150 mV | at least 100 mV | | 150.1 mV | | met |
-| Dummy-node follower phase margin | at least 55 deg | 89.0 to 89.3 deg over the corners | | | met |
-| Dummy-node follower offset | at most 0.5 mV | 3.19 mV | 4.56 mV | 1.46 mV | not met, pending |
+| Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.6 deg | 115.8 deg | 96.1 deg | met |
+| Phase margin in reset, OTA as a follower | at least 55 deg | 56.5 deg | 87.3 deg | 55.7 deg | met |
+| Pump transfer zero crossing, worst of trims 1, 4 and 7 | within 3 ps | 2.82 ps | 3.87 ps (trim 1) | 2.85 ps | not met at ss_cold, pending |
+| Same at -40 C and 125 C (tt) | within 3 ps | 2.58 ps and 5.30 ps (trim 1) | | | not met at 125 C, pending |
+| Pump transfer zero crossing, five mismatch seeds | within 8 ps | 1.6 to 4.7 ps | | | met |
+| Pump transfer slope match, worst trim | at most 2 % | 0.19 % | 1.35 % | 1.22 % | met |
+| Same at -40 and 125 C (tt) | at most 2 % | 1.27 and 0.73 % | | | met |
+| Pump transfer wrong-way steps, all three trims | 0 | 0 | 0 | 0 | met |
+| Same at -40 and 125 C (tt) | 0 | 0 and 1 (trim 1) | | | not met at 125 C, pending |
+| Pump I_up against I_dn at V(out) = VCM, trims 0, 4 and 7 | at most 0.5 % | 0.88 % | 1.14 % | 0.42 % | not met, pending |
+| Pump headroom, out at VCM +/- 150 mV | at least 100 mV | | 116.0 mV | | met |
+| Bias matching loop phase margin, pump at trim 0 and 7 | at least 55 deg | 71.1 deg | 69.8 deg | 75.4 deg | met |
+| Dummy-node follower phase margin | at least 55 deg | 89.2 deg | 89.4 deg | 89.1 deg | met |
+| Dummy-node follower offset | at most 0.5 mV | 3.04 mV | 4.11 mV | 1.43 mV | not met, pending |
 | PFD reset pulse | 150 to 250 ps | 178 to 194 ps | 224 to 247 ps | 150 to 162 ps | met |
-| Bias start-up after the supply ramp | at most 10 us | 0 us | 0.0037 us | 0 us | met |
+| Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | met |
 | Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | met |
 | Model against transistors at +300 ps | 10 ps | | | | model not built, pending |
 
