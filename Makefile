@@ -28,10 +28,14 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# At most six runs at a time, and no more than the machine's cores: eight loop runs side by side
+# on eight cores took 19.5 to 24.3 CPU minutes each
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 6 ]; then echo $$n; else echo 6; fi)
+
 signoff:
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Run the loop at typical and print the skew it reads

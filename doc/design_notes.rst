@@ -107,6 +107,8 @@ Zero crossing against the driver sizes
 Follower offset
    The dummy node's five-transistor follower had W 1 L 1 loads, which left fd far from out and gave 22 to 33 mV of systematic offset. W 4 L 1 loads give 1.5 to 4.6 mV over the corners, with 89 deg of phase margin and 6 MHz of unity gain. That is above the 0.5 mV of the architecture. The zero crossing moved by 0.15 ps per mV of follower offset in a trial with an offset source, because the pairs in saturation do not share charge with the dummy node.
 
+   A second attempt sized the loads and the pair on the ``pump_follower`` bench (``signoff sim``, trial copies of the tree of commit 66db1b5, not kept). The offset is negative at every corner (dummy below out: -3.04, -4.11 and -1.43 mV at tt, ss_cold and ff_hot) and the loop gain is 41 to 43 dB. Wider W 6, 8 and 12 L 1 loads gave -2.61 to -0.94, -2.40 to -0.65 and -2.07 to -0.25 mV from tt to ff_hot, with -3.75, -3.59 and -3.33 mV at ss_cold, and a W 20 pair with W 8 loads -3.62 mV there. L 2 and L 4 loads gave -3.1 to -6.8 and -16 to -41 mV, because their Vsg pulls fd away from out. The 2.7 mV spread between ss_cold and ff_hot is consistent with the loads' Vsg against vdd/2 divided by the 5T gain, so sizing alone can't reach 0.5 mV; cascoded loads and pair, about 20 dB more gain, are the next choice, and the row stays pending.
+
 Pump current match at V(out) = VCM
    The bias block's replicas held their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side, while the pump's units sit 0.5 V below vdd, so channel-length modulation put I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match (``signoff sim``, schematic). A 0.3 V rail drop, close to the replica's, moved the zero crossing to +14 to +20 ps, because the units then reach triode as sp moves during the edges (attempt 1). The lvt pfet units made a matched reference impossible: their Vsg (0.37 V at ff_hot, 0.79 V at ss_cold) lies below the 0.5 V drain drop at ff_hot, so no cascode above the reference unit can stay saturated. Regular-Vt units (Vsg 0.97 to 1.24 V) with cascodes that copy the pump's steering devices, gated from copies of the pump's rails, gave 0.70, 0.97 and 0.33 % (attempt 2, trial copies of the tree, not kept). What was left moved with the trim: the pairs' Vgs changes with the enabled current, so sn moved 70 to 80 mV from trim 0 to 7 and the sink units' current by 0.9 %. A pfet reference first, with lvt W 12 L 2 units or regular L 2 units, did not start at ss_cold in the operating point or left the units at the edge of triode at ff_hot (attempt 3, not kept). The pump now sets each rail from an eighth-scale replica whose diode carries an eighth of the enabled units while its resistor carries an eighth of all eleven, so sp and sn stay within 10 to 60 mV over the trims, and the bias block's replica resistors carry the same 34 uA. Cascode widths of 4 (nfet) and 2.5 um (pfet) in place of the exact eighths center the corners: ``signoff sim signoff/emetra.toml pump_match`` on commit afac1f1 gives 0.08, 0.54 and 0.66 % at tt, ss_cold and ff_hot (limit 0.5 %), with 148 to 168 mV of headroom. The rest follows the corner: the replica cascodes run at a different Vds from the steering devices that they copy, so DIBL differs by 10 to 60 mV between them. A replica branch whose node is forced to V(out) by an amplifier would remove that term; it is not built.
 
@@ -130,6 +132,9 @@ Slow edges of the steering pairs
 
 Unit margin and the slope at ss_cold
    With the faster edges the slopes at ss_cold differed by up to 6.1 % at trim 7, where the W 10 pfet units kept only 80 mV of saturation margin, so the summing node's excursion reached their current through the pair. The pfet rail resistor went from L 13.5 to L 18 in the pump and in the bias block's copy, which lowers sp at tt and ff_hot. At ss_cold the rail bottoms out near 0.1 V and the pair's own Vsg sets sp, so the pair stays at W 32 (W 24 cost 25 mV of the units' margin there). The worst slope difference is then 1.4 % (trial copy). A 6 % shorter nfet rail resistor, to center sn on the reference, moved the zero crossing by 6 to 12 ps at ss_cold and -40 C, and a 13 % shorter one by up to 40 ps, far more than the current match explains, so the nfet rail stays at L 7.7.
+
+Current match against the hot transfer
+   In ``pump_match`` (``signoff sim``, schematic, the tree of commit 66db1b5) I_dn exceeded I_up at every corner and trim: by 0.67 to 0.88 % at tt, 0.59 to 1.14 % at ss_cold, 0.27 to 0.42 % at ff_hot, 0.63 to 0.97 % at -40 C and 0.79 to 0.99 % at 125 C (trims 0, 4 and 7). The sink pump's sn sat 18 to 25 mV above the drain of the replica sink unit in ``bias_match`` (nmid2), whose W 4 cascode runs at a third of the pump pair's current density and at a lower drain voltage. A W 8 cascode there (trial copy, not kept) lifted nmid2 past sn and turned the match into an UP excess of +0.04 to +0.26 % at tt, -0.48 to +0.07 % at ss_cold, +0.93 to +1.10 % at ff_hot and +0.63 to +0.84 % at 125 C. ``pump_transfer`` on that copy crossed zero within 1.53, 3.30 (trim 1), 0.89, 2.56 and 2.95 ps at tt, ss_cold, ff_hot, -40 C and 125 C, against 2.82, 3.87, 2.85, 2.58 and 5.30 ps, with no wrong-way step, and its five mismatch seeds within 5.82 ps. But the slopes then differed by 2.5 % at ff_hot and 2.45 % at 125 C (limit 2 %), against 1.22 and 0.73 %. A W 6 cascode gave 3.64 ps at 125 C and 2.3 % at ff_hot. At 125 C the transfer carries a dynamic UP excess of about 1.7 % in its slopes and a dynamic DN excess of about 4 ps at zero lead, so the slope row wants an UP excess of the DC currents below 0.3 % and the zero crossing wants one of at least 0.8 %: no reference setting meets both, and the W 4 cascode stays. This is the fourth recorded attempt on pump_matching and the fifth on the zero crossing; the dynamic terms at hot need a change in the pump itself.
 
 Quantizer and phase detector
 ----------------------------
@@ -175,5 +180,11 @@ Loop with the narrow-unit pump
 
 CPU time
    In the ``.ci/run`` of commit e1e8df1 a loop run took 13.6 to 20.9 CPU minutes (ss_cold the longest), eight runs side by side on 8 cores, and the whole run 170 CPU minutes, the pump transfer now sweeping three trims. With the rebuilt pump before its current match a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
+
+   ngspice reduces trtol to 1 in any deck with XSPICE devices, so the loop transient runs at trtol 1 whatever its options say; ``set xtrtol=N`` overrides that. Side by side on the tree of commit 66db1b5 (``signoff sim signoff/emetra.toml loop_p300``, schematic, 9 to 14 runs sharing 8 cores), trtol 1 read +300 ps 5.85 ps off at tt in 14.9 CPU minutes (766 s in the loop transient, 64,383 accepted and 22,883 rejected points), trtol 2 15.3 ps off in 10.8 minutes, trtol 3 12.2 ps off in 8.9 minutes and trtol 7 69.1 ps off in 7.1 minutes; at ss_cold trtol 1 read 9.15 ps off in 18.1 minutes and trtol 7 12.8 ps off in 8.8 minutes. The reading moves by 6 to 63 ps with the tolerance, so the loop stays at trtol 1.
+
+   The ring transient was compared at reltol 2e-4 and 5e-4 against its reltol 1e-4 (trtol 1 in all three), on the same tree with the ring deck of ``benches/loop.py`` run alone: reltol 2e-4 moved the 15 periods by 1.29 to 1.56 ps at tt, 1.09 to 1.65 ps at ss_cold and 1.17 to 1.39 ps at ff_hot, reltol 5e-4 by 3.7 to 7.2 ps, against the 0.1 ps allowed, for 21 to 45 % less CPU time (ring step 116, 216 and 142 CPU seconds at reltol 1e-4). The ring stays at reltol 1e-4.
+
+   ``make test`` now runs ``signoff run`` with at most six runs at a time (``SIGNOFF_JOBS``, never more than the machine's cores), because each run's CPU time grows when all eight cores are busy.
 
    One loop run of the first landing (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.

@@ -142,7 +142,7 @@ After the first landing the loop was simulated as it stood, and a reviewer read 
      - Looser ring-transient tolerances reach FS 14 times.
      - moderate
      - The ring transient keeps reltol 1e-4 and trtol 1 unless its 15 periods stay within 0.1 ps.
-     - The ring transient still runs at reltol 1e-4 and trtol 1, so no comparison was needed. The loop bench added KLU to both transients.
+     - The ring transient still runs at reltol 1e-4 and trtol 1. A comparison at reltol 2e-4 and 5e-4 on the tree of commit 66db1b5 moved the 15 periods by 1.1 to 1.7 ps and by 3.7 to 7.2 ps at the three corners, so the tolerance stays (design notes, CPU time). The loop bench added KLU to both transients.
    * - R19
      - ota_loop loaded the OTA with about 50 fF of gates, while the quantizer tracks V_int onto seven 50 fF capacitors.
      - serious
