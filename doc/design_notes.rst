@@ -185,6 +185,6 @@ CPU time
 
    The ring transient was compared at reltol 2e-4 and 5e-4 against its reltol 1e-4 (trtol 1 in all three), on the same tree with the ring deck of ``benches/loop.py`` run alone: reltol 2e-4 moved the 15 periods by 1.29 to 1.56 ps at tt, 1.09 to 1.65 ps at ss_cold and 1.17 to 1.39 ps at ff_hot, reltol 5e-4 by 3.7 to 7.2 ps, against the 0.1 ps allowed, for 21 to 45 % less CPU time (ring step 116, 216 and 142 CPU seconds at reltol 1e-4). The ring stays at reltol 1e-4.
 
-   ``make test`` now runs ``signoff run`` with at most six runs at a time (``SIGNOFF_JOBS``, never more than the machine's cores), because each run's CPU time grows when all eight cores are busy.
+   ``make test`` now runs ``signoff run`` with at most six runs at a time (``SIGNOFF_JOBS``, never more than the machine's cores), because each run's CPU time grows when all eight cores are busy. In the ``.ci/run`` of commit bbbe09c a loop run took 16.4 to 16.5 CPU minutes at tt and ff_hot, 19.9 and 21.4 at ss_cold and 14.0 and 15.0 on the two mismatch seeds, against 19.5 to 24.3 minutes with eight runs at a time in that of commit 66db1b5, with the same figures; the whole run took 178 CPU minutes against 210, and 32 minutes against 28. A loop run still misses the 12-minute budget.
 
    One loop run of the first landing (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.

@@ -64,7 +64,7 @@ First review
      - One loop run of about 650 MOSFETs over 2.72 us took 15 CPU minutes with 15 separate ring runs, so nine runs needed two waves on 8 cores.
      - serious
      - One ring transient stepping through the 15 settings, two mismatch samples, at most 12 minutes for one loop run, 1,024 cycles per INL point in the model.
-     - Each loop bench prints ``cpu_minutes``, and the CPU time of every bench from the CI run is kept in the design notes. Built, and the 12-minute budget is missed by a wide margin (see the design notes), so it stands on the pending list.
+     - Each loop bench prints ``cpu_minutes``, and ``.ci/run`` prints the CPU time of the whole run. Built. In the CI run of commit bbbe09c a loop run took 14.0 to 21.4 CPU minutes, so the 12-minute budget is missed and stands on the pending list; the whole run took 178 CPU minutes (budget 200) and 32 minutes (budget 45). Looser tolerances were measured and not taken (design notes, CPU time).
    * - R11
      - FS at ff_hot is about 1000 ps, so a +/-500 ps INL sweep reaches the range end and measures overload.
      - serious

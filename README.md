@@ -33,7 +33,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/emetra.toml` in the `.ci/run` of commit 17d51bb on a clean clone (8 cores). That run's spec step stopped only because the pump transfer's mismatch row, then on the pending list, was met. Three further loop runs shared the machine during its first 13 minutes, so its CPU figures are high. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 6 signoff/emetra.toml` in the `.ci/run` of commit bbbe09c on a clean clone (8 cores, at most six runs at a time). That run took 32 minutes and 178 CPU minutes in all (the `times` line at the end of `.ci/run`), with 31.5 minutes in its spec step. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,9 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | met |
 | Power while converting | at most 3 mW | 1.87 mW | | | met |
-| CPU time of one loop run | 12 min (budget) | 23.5 to 24.3 min | 29.1 and 30.0 min | 23.1 and 24.0 min | not met, pending (machine shared, see above) |
+| CPU time of one loop run | 12 min (budget) | 16.4 to 16.5 min (seeds 15.0 and 14.0 min) | 21.4 and 19.9 min | 16.5 and 16.4 min | not met, pending |
+| CPU time of the whole CI run | under 200 min (budget) | 178 min | | | met |
+| Wall time of the whole CI run | under 45 min (budget) | 32 min | | | met |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
 | Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.6 deg | 115.8 deg | 96.1 deg | met |
 | Phase margin in reset, OTA as a follower | at least 55 deg | 56.5 deg | 87.3 deg | 55.7 deg | met |
