@@ -107,7 +107,15 @@ Zero crossing against the driver sizes
 Follower offset
    The dummy node's five-transistor follower had W 1 L 1 loads, which left fd far from out and gave 22 to 33 mV of systematic offset. W 4 L 1 loads give 1.5 to 4.6 mV over the corners, with 89 deg of phase margin and 6 MHz of unity gain. That is above the 0.5 mV of the architecture. The zero crossing moved by 0.15 ps per mV of follower offset in a trial with an offset source, because the pairs in saturation do not share charge with the dummy node.
 
-   A second attempt sized the loads and the pair on the ``pump_follower`` bench (``signoff sim``, trial copies of the tree of commit 66db1b5, not kept). The offset is negative at every corner (dummy below out: -3.04, -4.11 and -1.43 mV at tt, ss_cold and ff_hot) and the loop gain is 41 to 43 dB. Wider W 6, 8 and 12 L 1 loads gave -2.61 to -0.94, -2.40 to -0.65 and -2.07 to -0.25 mV from tt to ff_hot, with -3.75, -3.59 and -3.33 mV at ss_cold, and a W 20 pair with W 8 loads -3.62 mV there. L 2 and L 4 loads gave -3.1 to -6.8 and -16 to -41 mV, because their Vsg pulls fd away from out. The 2.7 mV spread between ss_cold and ff_hot is consistent with the loads' Vsg against vdd/2 divided by the 5T gain, so sizing alone can't reach 0.5 mV; cascoded loads and pair, about 20 dB more gain, are the next choice, and the row stays pending.
+   A second attempt sized the loads and the pair on the ``pump_follower`` bench (``signoff sim``, trial copies of the tree of commit 66db1b5, not kept). The offset is negative at every corner (dummy below out: -3.04, -4.11 and -1.43 mV at tt, ss_cold and ff_hot) and the loop gain is 41 to 43 dB. Wider W 6, 8 and 12 L 1 loads gave -2.61 to -0.94, -2.40 to -0.65 and -2.07 to -0.25 mV from tt to ff_hot, with -3.75, -3.59 and -3.33 mV at ss_cold, and a W 20 pair with W 8 loads -3.62 mV there. L 2 and L 4 loads gave -3.1 to -6.8 and -16 to -41 mV, because their Vsg pulls fd away from out. The 2.7 mV spread between ss_cold and ff_hot is consistent with the loads' Vsg against vdd/2 divided by the 5T gain, so sizing alone can't reach 0.5 mV; more gain is the next choice.
+
+   The third attempt is kept: a second, pfet common-source stage after the 5T stage, with the feedback input on the 5T stage's diode side. Its W 64 pfet runs at the loads' current density, so the 5T stage's output sits at its diode node, and its 200 uA sink sits under an nfet diode that puts the sink's drain near the tail's drain, so that the sink's current follows the tail's. Without that diode, the tail near 0.1 V at ss_cold against the sink at V(out) left 2.1 mV of offset there. A 1.8 pF MIM capacitor with about 2 kohm in series compensates the second stage. ``signoff sim signoff/emetra.toml pump_follower`` (schematic, working tree on commit 69715fb) gives 0.17, 0.06 and 0.25 mV of offset at tt, ss_cold and ff_hot, with 75.2, 80.1 and 70.0 deg of phase margin at 10.7, 6.0 and 9.1 MHz. With an offset source of +5 and -5 mV at the follower's input, the transfer's zero crossing at tt moved by -0.41 to +0.68 ps, 0.05 to 0.08 ps per mV.
+
+Follower and the static current match
+   The single 5T stage could sink or source only its 25 uA tail, so in ``pump_match``, where the off side of each pump sends its whole current to the dummy node, the dummy node ran to 0.02 V or 1.95 V and that side's steering device left saturation. At ff_hot the off device beside it then leaked from the dummy node into sn and took 0.26 % off the measured I_dn. The two-stage follower holds the dummy node within 10 mV of V(out) except in the sink pump at trim 7, whose 275 uA exceeds its 200 uA sink, and pump_match now reads 0.56 to 0.62 % at ff_hot against 0.27 to 0.42 %; tt and ss_cold are unchanged. In the loop the idle UP and DN currents both go to the dummy node and cancel, so only I_up - I_dn and the pulses reach the follower.
+
+Transfer zero crossing over sixteen seeds
+   With the two-stage follower the five seeds of ``pump_transfer`` at tt crossed zero within 1.00, 0.32, 1.40, 5.52 and 9.91 ps (worst trim), against 1.56 to 4.70 ps before. The added devices change the draw of every device after them, so the seeds are not the same circuits. Sixteen seeds of each design (``signoff sim signoff/emetra.toml pump_transfer --corner tt --samples 16``, schematic, the tree of commit bbbe09c and the working tree with the two-stage follower on commit 69715fb) gave a sigma of 6.9, 6.0 and 6.1 ps at trims 1, 4 and 7 with the single-stage follower (worst seed 14.8 ps) and 5.4, 4.3 and 4.1 ps with the two-stage one (worst 9.9 ps). The architecture's budget gives the zero crossing 2.5 ps of sigma, so the transfer's random term is about twice its share in both designs; which devices carry it is not analysed yet.
 
 Pump current match at V(out) = VCM
    The bias block's replicas held their units' drains where their cascodes put them, 0.29 V below vdd on the pfet side, while the pump's units sit 0.5 V below vdd, so channel-length modulation put I_up 2.9 % (tt), 3.6 % (ss_cold) and 6.6 % (ff_hot) away from I_dn in pump_match (``signoff sim``, schematic). A 0.3 V rail drop, close to the replica's, moved the zero crossing to +14 to +20 ps, because the units then reach triode as sp moves during the edges (attempt 1). The lvt pfet units made a matched reference impossible: their Vsg (0.37 V at ff_hot, 0.79 V at ss_cold) lies below the 0.5 V drain drop at ff_hot, so no cascode above the reference unit can stay saturated. Regular-Vt units (Vsg 0.97 to 1.24 V) with cascodes that copy the pump's steering devices, gated from copies of the pump's rails, gave 0.70, 0.97 and 0.33 % (attempt 2, trial copies of the tree, not kept). What was left moved with the trim: the pairs' Vgs changes with the enabled current, so sn moved 70 to 80 mV from trim 0 to 7 and the sink units' current by 0.9 %. A pfet reference first, with lvt W 12 L 2 units or regular L 2 units, did not start at ss_cold in the operating point or left the units at the edge of triode at ff_hot (attempt 3, not kept). The pump now sets each rail from an eighth-scale replica whose diode carries an eighth of the enabled units while its resistor carries an eighth of all eleven, so sp and sn stay within 10 to 60 mV over the trims, and the bias block's replica resistors carry the same 34 uA. Cascode widths of 4 (nfet) and 2.5 um (pfet) in place of the exact eighths center the corners: ``signoff sim signoff/emetra.toml pump_match`` on commit afac1f1 gives 0.08, 0.54 and 0.66 % at tt, ss_cold and ff_hot (limit 0.5 %), with 148 to 168 mV of headroom. The rest follows the corner: the replica cascodes run at a different Vds from the steering devices that they copy, so DIBL differs by 10 to 60 mV between them. A replica branch whose node is forced to V(out) by an amplifier would remove that term; it is not built.
