@@ -186,6 +186,9 @@ Loop with the matched pump
 Loop with the narrow-unit pump
    In the ``.ci/run`` of commit 17d51bb (schematic, 128 judged cycles) the loop read +300 ps 5.85, 9.15 and 4.01 ps off and -300 ps 2.06, 7.96 and 3.09 ps off at tt, ss_cold and ff_hot, against 4.27, 12.84 and 5.19 and 2.68, 14.04 and 4.27 ps with the wide units. The transfer's zero crossing at ss_cold, trim 1, went from -22.6 to +3.9 ps, its five mismatch seeds from up to 27.4 ps to within 4.7 ps, and every slope difference to 1.35 % or less. The two loop mismatch seeds read 31.3 and 11.8 ps off.
 
+Loop with the two-stage follower
+   In the ``.ci/run`` of commit d6f5f8c (schematic, 128 judged cycles) the loop read +300 ps 5.85, 9.15 and 4.01 ps off and -300 ps 0.48, 7.96 and 3.09 ps off at tt, ss_cold and ff_hot; only -300 ps at tt moved (from 2.06 ps). The two mismatch seeds, redrawn by the follower's added devices, read 34.4 and 13.5 ps off. Power at tt rose from 1.87 to 2.18 mW with the follower's 200 uA output stage.
+
 CPU time
    In the ``.ci/run`` of commit e1e8df1 a loop run took 13.6 to 20.9 CPU minutes (ss_cold the longest), eight runs side by side on 8 cores, and the whole run 170 CPU minutes, the pump transfer now sweeping three trims. With the rebuilt pump before its current match a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
 
@@ -193,6 +196,6 @@ CPU time
 
    The ring transient was compared at reltol 2e-4 and 5e-4 against its reltol 1e-4 (trtol 1 in all three), on the same tree with the ring deck of ``benches/loop.py`` run alone: reltol 2e-4 moved the 15 periods by 1.29 to 1.56 ps at tt, 1.09 to 1.65 ps at ss_cold and 1.17 to 1.39 ps at ff_hot, reltol 5e-4 by 3.7 to 7.2 ps, against the 0.1 ps allowed, for 21 to 45 % less CPU time (ring step 116, 216 and 142 CPU seconds at reltol 1e-4). The ring stays at reltol 1e-4.
 
-   ``make test`` now runs ``signoff run`` with at most six runs at a time (``SIGNOFF_JOBS``, never more than the machine's cores), because each run's CPU time grows when all eight cores are busy. In the ``.ci/run`` of commit bbbe09c a loop run took 16.4 to 16.5 CPU minutes at tt and ff_hot, 19.9 and 21.4 at ss_cold and 14.0 and 15.0 on the two mismatch seeds, against 19.5 to 24.3 minutes with eight runs at a time in that of commit 66db1b5, with the same figures; the whole run took 178 CPU minutes against 210, and 32 minutes against 28. A loop run still misses the 12-minute budget.
+   ``make test`` now runs ``signoff run`` with at most six runs at a time (``SIGNOFF_JOBS``, never more than the machine's cores), because each run's CPU time grows when all eight cores are busy. In the ``.ci/run`` of commit bbbe09c a loop run took 16.4 to 16.5 CPU minutes at tt and ff_hot, 19.9 and 21.4 at ss_cold and 14.0 and 15.0 on the two mismatch seeds, against 19.5 to 24.3 minutes with eight runs at a time in that of commit 66db1b5, with the same figures; the whole run took 178 CPU minutes against 210, and 32 minutes against 28. A loop run still misses the 12-minute budget. In the ``.ci/run`` of commit d6f5f8c, with the two-stage follower, a loop run took 16.0 to 22.4 CPU minutes and the whole run 190 CPU minutes and 33.5 minutes.
 
    One loop run of the first landing (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.

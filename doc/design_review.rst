@@ -64,7 +64,7 @@ First review
      - One loop run of about 650 MOSFETs over 2.72 us took 15 CPU minutes with 15 separate ring runs, so nine runs needed two waves on 8 cores.
      - serious
      - One ring transient stepping through the 15 settings, two mismatch samples, at most 12 minutes for one loop run, 1,024 cycles per INL point in the model.
-     - Each loop bench prints ``cpu_minutes``, and ``.ci/run`` prints the CPU time of the whole run. Built. In the CI run of commit bbbe09c a loop run took 14.0 to 21.4 CPU minutes, so the 12-minute budget is missed and stands on the pending list; the whole run took 178 CPU minutes (budget 200) and 32 minutes (budget 45). Looser tolerances were measured and not taken (design notes, CPU time).
+     - Each loop bench prints ``cpu_minutes``, and ``.ci/run`` prints the CPU time of the whole run. Built. In the CI run of commit d6f5f8c a loop run took 16.0 to 22.4 CPU minutes, so the 12-minute budget is missed and stands on the pending list; the whole run took 190 CPU minutes (budget 200) and 33.5 minutes (budget 45). Looser tolerances were measured and not taken (design notes, CPU time).
    * - R11
      - FS at ff_hot is about 1000 ps, so a +/-500 ps INL sweep reaches the range end and measures overload.
      - serious
@@ -117,7 +117,7 @@ After the first landing the loop was simulated as it stood, and a reviewer read 
      - The pump's dummy node hung on a divider, so it carried I_up - I_dn and the history of the pulses, and the transfer had an offset and the wrong sign for short pulses (+46.6 fC at zero lead at ff_hot, not monotonic at tt).
      - fatal
      - The pump steers with pairs held in saturation, so no switch connects out to another node's voltage, and a follower of the pump's own holds the dummy node at V(out). Both pairs take their timing from the same phase detector edges, and a 1 pF capacitor holds the summing node during the pulses. Narrow units keep the drain capacitance on sp and sn small, the off-going pair device turns off within the reset pulse, and a loop in the bias block (``bias_match``) matches the pfet reference current to the nfet one at every corner.
-     - Bench ``pump_transfer`` with rows pump_zero_crossing, pump_slope_match and pump_monotonic at every corner and at -40 and 125 C, and pump_zero_crossing_mismatch on five seeds. Bench ``pump_follower`` with rows pump_follower_margin and pump_follower_offset, and bench ``bias_loop`` with row bias_match_margin. Built. In the CI run of commit 17d51bb the zero crossing misses at ss_cold (3.87 ps, trim 1) and at 125 C (5.30 ps, with one wrong-way step), and the follower's offset and pump_matching miss too (see signoff/pending). The mismatch seeds, the slopes and the -40 C crossing are met.
+     - Bench ``pump_transfer`` with rows pump_zero_crossing, pump_slope_match and pump_monotonic at every corner and at -40 and 125 C, and pump_zero_crossing_mismatch on five seeds. Bench ``pump_follower`` with rows pump_follower_margin and pump_follower_offset, and bench ``bias_loop`` with row bias_match_margin. Built. In the CI run of commit d6f5f8c the zero crossing misses at ss_cold (3.98 ps, trim 1), at 125 C (5.17 ps) and on one of the five mismatch seeds (9.91 ps), and pump_matching misses (see signoff/pending). The slopes, the wrong-way steps, the -40 C crossing and the two-stage follower's offset (0.06 to 0.25 mV) and phase margin (70.0 to 80.1 deg) are met.
    * - R14
      - The mismatch budget left out the bypass paths and the follower.
      - serious

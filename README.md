@@ -21,7 +21,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 | tspc_div4 | cells/tspc_div4.sp | Two self-starting TSPC divide-by-2 stages |
 | pfd | cells/pfd.sp | Tri-state PFD of two resettable flip-flops with a hold input |
 | charge_pump | cells/charge_pump.sp | Pump with a 3-bit current trim, steered by pairs in saturation between out and a dummy node |
-| pump_follower | cells/pump_follower.sp | Five-transistor follower that holds the pump's dummy node at V(out) |
+| pump_follower | cells/pump_follower.sp | Two-stage follower that holds the pump's dummy node at V(out) |
 | ota | cells/ota.sp | Two-stage Miller OTA |
 | integrator | cells/integrator.sp | OTA with C_int and an lvt reset switch (a level) |
 | quantizer | cells/quantizer.sp | res_high_po ladder and seven StrongARM comparators with latches |
@@ -33,34 +33,34 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 6 signoff/emetra.toml` in the `.ci/run` of commit bbbe09c on a clean clone (8 cores, at most six runs at a time). That run took 32 minutes and 178 CPU minutes in all (the `times` line at the end of `.ci/run`), with 31.5 minutes in its spec step. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 6 signoff/emetra.toml` in the `.ci/run` of commit d6f5f8c on a clean clone (8 cores, at most six runs at a time). That run took 33.5 minutes and 190 CPU minutes in all (the `times` line at the end of `.ci/run`), with 33 minutes in its spec step. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Skew error at +300 ps, loop on transistors | 30 ps | 5.85 ps | 9.15 ps | 4.01 ps | met |
-| Skew error at -300 ps, loop on transistors | 30 ps | 2.06 ps | 7.96 ps | 3.09 ps | met |
-| Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 31.3 and 11.8 ps | | | not met, pending |
+| Skew error at -300 ps, loop on transistors | 30 ps | 0.48 ps | 7.96 ps | 3.09 ps | met |
+| Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 34.4 and 13.5 ps | | | not met, pending |
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | met |
-| Power while converting | at most 3 mW | 1.87 mW | | | met |
-| CPU time of one loop run | 12 min (budget) | 16.4 to 16.5 min (seeds 15.0 and 14.0 min) | 21.4 and 19.9 min | 16.5 and 16.4 min | not met, pending |
-| CPU time of the whole CI run | under 200 min (budget) | 178 min | | | met |
-| Wall time of the whole CI run | under 45 min (budget) | 32 min | | | met |
+| Power while converting | at most 3 mW | 2.18 mW | | | met |
+| CPU time of one loop run | 12 min (budget) | 17.8 and 16.2 min (seeds 17.0 and 16.3 min) | 22.4 and 22.0 min | 17.1 and 16.0 min | not met, pending |
+| CPU time of the whole CI run | under 200 min (budget) | 190 min | | | met |
+| Wall time of the whole CI run | under 45 min (budget) | 33.5 min | | | met |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
-| Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.6 deg | 115.8 deg | 96.1 deg | met |
-| Phase margin in reset, OTA as a follower | at least 55 deg | 56.5 deg | 87.3 deg | 55.7 deg | met |
-| Pump transfer zero crossing, worst of trims 1, 4 and 7 | within 3 ps | 2.82 ps | 3.87 ps (trim 1) | 2.85 ps | not met at ss_cold, pending |
-| Same at -40 C and 125 C (tt) | within 3 ps | 2.58 ps and 5.30 ps (trim 1) | | | not met at 125 C, pending |
-| Pump transfer zero crossing, five mismatch seeds | within 8 ps | 1.6 to 4.7 ps | | | met |
-| Pump transfer slope match, worst trim | at most 2 % | 0.19 % | 1.35 % | 1.22 % | met |
-| Same at -40 and 125 C (tt) | at most 2 % | 1.27 and 0.73 % | | | met |
+| Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.7 deg | 115.9 deg | 96.3 deg | met |
+| Phase margin in reset, OTA as a follower | at least 55 deg | 56.4 deg | 87.3 deg | 55.8 deg | met |
+| Pump transfer zero crossing, worst of trims 1, 4 and 7 | within 3 ps | 2.47 ps | 3.98 ps (trim 1) | 2.76 ps | not met at ss_cold, pending |
+| Same at -40 C and 125 C (tt) | within 3 ps | 2.94 ps and 5.17 ps (trim 1) | | | not met at 125 C, pending |
+| Pump transfer zero crossing, five mismatch seeds | within 8 ps | 0.3 to 5.5 ps, and 9.9 ps on seed 5 | | | not met on seed 5, pending |
+| Pump transfer slope match, worst trim | at most 2 % | 0.55 % | 1.62 % | 0.85 % | met |
+| Same at -40 and 125 C (tt) | at most 2 % | 1.58 and 0.62 % | | | met |
 | Pump transfer wrong-way steps, all three trims | 0 | 0 | 0 | 0 | met |
-| Same at -40 and 125 C (tt) | 0 | 0 and 1 (trim 1) | | | not met at 125 C, pending |
-| Pump I_up against I_dn at V(out) = VCM, trims 0, 4 and 7 | at most 0.5 % | 0.88 % | 1.14 % | 0.42 % | not met, pending |
+| Same at -40 and 125 C (tt) | 0 | 0 and 0 | | | met |
+| Pump I_up against I_dn at V(out) = VCM, trims 0, 4 and 7 | at most 0.5 % | 0.88 % | 1.14 % | 0.62 % | not met, pending |
 | Pump headroom, out at VCM +/- 150 mV | at least 100 mV | | 116.0 mV | | met |
-| Bias matching loop phase margin, pump at trim 0 and 7 | at least 55 deg | 71.1 deg | 69.8 deg | 75.4 deg | met |
-| Dummy-node follower phase margin | at least 55 deg | 89.2 deg | 89.4 deg | 89.1 deg | met |
-| Dummy-node follower offset | at most 0.5 mV | 3.04 mV | 4.11 mV | 1.43 mV | not met, pending |
+| Bias matching loop phase margin, pump at trim 0 and 7 | at least 55 deg | 70.8 deg | 69.3 deg | 75.8 deg | met |
+| Dummy-node follower phase margin | at least 55 deg | 75.2 deg | 80.1 deg | 70.0 deg | met |
+| Dummy-node follower offset | at most 0.5 mV | 0.17 mV | 0.06 mV | 0.25 mV | met |
 | PFD reset pulse | 150 to 250 ps | 178 to 194 ps | 224 to 247 ps | 150 to 162 ps | met |
 | Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | met |
 | Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | met |
