@@ -22,7 +22,7 @@ xf7 f7d bias_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58
 xf8 out out f7d vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Compensate across the second stage
-* 30 um square, about 1.8 pF, with about 2 kohm in series: 65 to 80 deg at 6 to 11 MHz with the 2 pF dummy capacitor
+* 30 um square, about 1.8 pF, with about 2 kohm in series: 70 to 80 deg at 6 to 11 MHz with the 2 pF dummy capacitor
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz cz out vss sky130_fd_pr__res_high_po w=1 l=1
 
