@@ -334,9 +334,15 @@ def run_loop(env, skew_ps, slots, trim, judged_cycles):
 
 
 def write_cycle_table(time, vectors, code_time, outputs, level, edges, ring_stop, judged):
-    """Write one row a cycle from the end of ring mode to the last judged cycle into cycles.txt."""
+    """Write one row a cycle from the end of ring mode into cycles.txt.
+
+    The table runs to the cycle after the last judged code, whose lead that
+    code set.
+    """
     period = PERIOD_NS * 1e-9
-    starts = edges[(edges > ring_stop) & (edges < judged[-1])]
+    starts = edges[(edges > ring_stop) & (edges <= judged[-1])]
+    if starts[-1] + period > time[-1]:
+        raise BenchError("the transient ends before the cycle after the last judged code")
     leads = measure.pfd_leads(time, vectors["a_d"], vectors["b_d"], level, starts, starts + period)
 
     # Take V_int just before the strobe, which is A_d falling after its rising edge
@@ -346,18 +352,20 @@ def write_cycle_table(time, vectors, code_time, outputs, level, edges, ring_stop
     # The code of a cycle is its strobe's decision, which the next clock edge registers
     codes = measure.sample_codes(code_time, outputs, level, starts + period - 0.5e-9)
 
+    # Flag the cycles whose decisions the judged clock edges register
     first = int(round((starts[0] - CLOCK_DELAY_NS * 1e-9) / period))
-    judged_from = int(round((judged[0] - CLOCK_DELAY_NS * 1e-9) / period))
+    judged_from = int(round((judged[0] - CLOCK_DELAY_NS * 1e-9) / period)) - 1
     with open("cycles.txt", "w") as table:
         table.write(f"# cycle k starts at the clock edge {CLOCK_DELAY_NS:g} ns + k x {PERIOD_NS:g} ns\n"
                     "# lead_ps: t_B_d - t_A_d of the rising edges at vdd/2\n"
                     f"# vint_v: V_int {VINT_LEAD_S * 1e12:g} ps before A_d falls\n"
                     "# code: the decision of that strobe, registered at the next clock edge\n"
-                    f"# judged: the codes of cycles {judged_from - 1} to "
-                    f"{judged_from + len(judged) - 2}\n"
-                    "cycle lead_ps vint_v code\n")
+                    "# judged: 1 where the code is one of the judged codes\n"
+                    + " ".join(measure.CYCLE_COLUMNS) + "\n")
         for index, (lead, volts, code) in enumerate(zip(leads, vint, codes)):
-            table.write(f"{first + index} {lead * 1e12:.3f} {volts:.5f} {code}\n")
+            cycle = first + index
+            flag = int(judged_from <= cycle < judged_from + len(judged))
+            table.write(f"{cycle} {lead * 1e12:.3f} {volts:.5f} {code} {flag}\n")
     progress(f"wrote cycles.txt, cycles {first} to {first + len(starts) - 1}")
 
 
@@ -398,8 +406,17 @@ def main():
              f"({build_seconds:.1f} to build the logic, {loop_seconds:.1f} in the transient)")
     skew = measure.skew_from_codes(codes, scale)
 
+    # Split the error into the lines' term and the phase detector and pump's, from the cycle table
+    table = measure.read_cycle_table("cycles.txt")
+    signed_error, line_offset, mean_lead = measure.offset_split(table, args.skew_ps, scale)
+    if abs(signed_error - (skew - args.skew_ps)) > 1e-6:
+        raise BenchError(f"the cycle table reads {signed_error + args.skew_ps:.3f} ps, the codes {skew:.3f} ps")
+
     print(f"skew_ps = {skew:.3f}")
     print(f"skew_error_ps = {abs(skew - args.skew_ps):.3f}")
+    print(f"signed_error_ps = {signed_error:.3f}")
+    print(f"line_offset_ps = {line_offset:.3f}")
+    print(f"mean_lead_ps = {mean_lead:.3f}")
     print(f"mean_code = {codes.mean():.5f}")
     print(f"full_scale_ps = {scale:.1f}")
     print(f"range_ps = {scale / 2:.2f}")

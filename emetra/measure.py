@@ -161,3 +161,64 @@ def values_before_falls(time, clock, volts, level, starts, stops, lead):
     ends = np.minimum(rises + (np.asarray(stops) - np.asarray(starts)), time[-1])
     falls = cycle_edges(time, clock, level, "fall", rises, ends)
     return values_at(time, volts, falls - lead)
+
+
+CYCLE_COLUMNS = ["cycle", "lead_ps", "vint_v", "code", "judged"]
+
+
+def read_cycle_table(path):
+    """Read the loop's per-cycle table.
+
+    Returns a dict of arrays keyed by CYCLE_COLUMNS. The cycles must run
+    one by one without a gap, the codes must lie in 0 to 7 and the judged
+    flags must be 0 or 1.
+    """
+    try:
+        lines = [line.split() for line in open(path) if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if not lines or lines[0] != CYCLE_COLUMNS:
+        raise MeasureError(f"{path}: the header is not {' '.join(CYCLE_COLUMNS)}")
+    rows = lines[1:]
+    if not rows:
+        raise MeasureError(f"{path}: holds no cycles")
+    if any(len(row) != len(CYCLE_COLUMNS) for row in rows):
+        raise MeasureError(f"{path}: a row has other than {len(CYCLE_COLUMNS)} columns")
+    try:
+        columns = {name: np.array([float(row[index]) for row in rows])
+                   for index, name in enumerate(CYCLE_COLUMNS)}
+    except ValueError as error:
+        raise MeasureError(f"{path}: a row can't be read: {error}") from error
+    if not all(np.all(np.isfinite(values)) for values in columns.values()):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    if np.any(np.diff(columns["cycle"]) != 1):
+        raise MeasureError(f"{path}: the cycles do not follow one another")
+    codes, judged = columns["code"], columns["judged"]
+    if np.any((codes < 0) | (codes > 7) | (codes != np.round(codes))):
+        raise MeasureError(f"{path}: a code is not a whole number from 0 to 7")
+    if np.any((judged != 0) & (judged != 1)):
+        raise MeasureError(f"{path}: a judged flag is neither 0 nor 1")
+    return columns
+
+
+def offset_split(table, skew_ps, full_scale_ps):
+    """Split the loop's signed skew error into the lines' term and the mean lead.
+
+    The codes of the judged cycles give the reading. Each judged code sets
+    the variable line for the next cycle, so the mean lead t_B - t_A at the
+    phase detector is taken over the cycles that follow the judged ones. The
+    loop holds that mean at the phase detector and pump's own zero, and
+    the signed error is the line term less the mean lead. Returns
+    (signed_error_ps, line_offset_ps, mean_lead_ps).
+    """
+    judged = np.nonzero(table["judged"] == 1)[0]
+    if judged.size == 0:
+        raise MeasureError("no cycle of the table is judged")
+    if np.any(np.diff(judged) != 1):
+        raise MeasureError("the judged cycles are not consecutive")
+    if judged[-1] + 1 >= table["cycle"].size:
+        raise MeasureError("the table ends before the cycle after the last judged one")
+    reading = skew_from_codes(table["code"][judged].astype(int), full_scale_ps)
+    signed_error = reading - skew_ps
+    mean_lead = float(np.mean(table["lead_ps"][judged + 1]))
+    return signed_error, signed_error + mean_lead, mean_lead

@@ -231,3 +231,71 @@ def test_values_before_falls_rejects_a_missing_fall_and_garbled_input():
     vint[100] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.values_before_falls(time, clock, vint, 0.9, STARTS, STOPS, 50e-12)
+
+
+def cycle_table(codes, leads, judged_from, judged_count):
+    """A loop cycle table as read_cycle_table returns it, starting at cycle 10."""
+    cycles = np.arange(10, 10 + len(codes), dtype=float)
+    judged = np.zeros(len(codes))
+    judged[judged_from:judged_from + judged_count] = 1
+    return {"cycle": cycles, "lead_ps": np.asarray(leads, dtype=float),
+            "vint_v": np.full(len(codes), 0.9), "code": np.asarray(codes, dtype=float), "judged": judged}
+
+
+def test_offset_split_known_answer_and_both_signs():
+    # 128 judged codes read 299.742 ps at FS 1421 ps; the cycles after them lead by 2.5 ps on average
+    codes = [3] + [5] * 125 + [4] * 3 + [6]
+    leads = [90.0] + [0.0] + [2.5] * 126 + [10.0, -5.0]
+    table = cycle_table(codes, leads, 1, 128)
+    signed, line, lead = measure.offset_split(table, 300.0, 1421.0)
+    assert signed == pytest.approx(-0.258, abs=0.001)
+    assert lead == pytest.approx((2.5 * 126 + 10.0 - 5.0) / 128, abs=1e-9)
+    assert line == pytest.approx(signed + lead, abs=1e-9)
+
+    # Mirror the loop for -300 ps: codes about 3.5 and leads change sign
+    mirrored = cycle_table([7 - code for code in codes], [-value for value in leads], 1, 128)
+    signed, line, lead = measure.offset_split(mirrored, -300.0, 1421.0)
+    assert signed == pytest.approx(0.258, abs=0.001)
+    assert lead == pytest.approx(-(2.5 * 126 + 10.0 - 5.0) / 128, abs=1e-9)
+    assert line == pytest.approx(signed + lead, abs=1e-9)
+
+
+def test_offset_split_takes_the_leads_after_the_judged_codes():
+    # Judged codes at rows 1 and 2: their leads are rows 2 and 3, not rows 1 and 2 or 0 and 1
+    table = cycle_table([3, 5, 5, 2], [-8.0, 1.0, 3.0, 7.0], 1, 2)
+    signed, line, lead = measure.offset_split(table, 250.0, 1400.0)
+    assert lead == pytest.approx(5.0)
+    assert signed == pytest.approx(50.0)
+    assert line == pytest.approx(55.0)
+
+
+def test_offset_split_needs_the_cycle_after_the_last_judged_one():
+    table = cycle_table([4, 4, 4], [0.0, 1.0, 2.0], 1, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_split(table, 0.0, 1400.0)
+    table = cycle_table([4, 4, 4], [0.0, 1.0, 2.0], 0, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_split(table, 0.0, 1400.0)
+
+
+def test_read_cycle_table_round_trip(tmp_path):
+    path = tmp_path / "cycles.txt"
+    path.write_text("# note\ncycle lead_ps vint_v code judged\n11 -4.1 0.9 5 0\n12 2.2 0.89 4 1\n13 3.0 0.91 5 0\n")
+    table = measure.read_cycle_table(path)
+    assert list(table["cycle"]) == [11, 12, 13]
+    assert list(table["lead_ps"]) == [-4.1, 2.2, 3.0]
+    assert list(table["judged"]) == [0, 1, 0]
+    signed, line, lead = measure.offset_split(table, 0.0, 1400.0)
+    assert (signed, lead) == (pytest.approx(100.0), pytest.approx(3.0))
+
+
+def test_read_cycle_table_rejects_garbled_and_missing_tables(tmp_path):
+    for name in ("cycles_gap.txt", "cycles_garbled.txt", "cycles_bad_code.txt", "garbled_table.dat"):
+        with pytest.raises(measure.MeasureError):
+            measure.read_cycle_table(CASES / name)
+    with pytest.raises(measure.MeasureError):
+        measure.read_cycle_table(tmp_path / "absent.txt")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("cycle lead_ps vint_v code judged\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_cycle_table(empty)
