@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/emetra_map.sv rtl/emetra_handover.sv rtl/emetra_cal.sv
 
-.PHONY: all build rtl test unit signoff loop clean
+.PHONY: all build rtl test unit signoff loop loop-converged clean
 
 all: build
 
@@ -41,6 +41,12 @@ signoff:
 # Run the loop at typical and print the skew it reads
 loop:
 	signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0
+
+# Run CI's eight loop runs at the converged step control, outside CI, and keep what they print
+loop-converged:
+	mkdir -p build
+	EMETRA_LOOP_STEP=converged signoff sim -j $(SIGNOFF_JOBS) signoff/emetra.toml loop_p300 loop_m300 \
+		--out build/converged > build/converged.txt 2>&1; status=$$?; cat build/converged.txt; exit $$status
 
 clean:
 	rm -rf build spec

@@ -26,8 +26,13 @@ MAX_STEP_PS = 500
 # Tighten the ring's step control: at default tolerances the ring pulse died after two laps
 RING_OPTIONS = ".options klu reltol=1e-4 trtol=1"
 
-# ngspice holds trtol at 1 in a deck with XSPICE devices and keeps the default reltol here
-LOOP_OPTIONS = ".options klu"
+# Step control of the loop transient, by the name in EMETRA_LOOP_STEP
+# ngspice holds trtol at 1 in a deck with XSPICE devices. CI's setting reads a few ps from the
+# converged one, which make loop-converged runs outside CI (design notes, Loop step control).
+LOOP_STEP = {
+    "ci": ".options klu",
+    "converged": ".options klu method=gear",
+}
 JUDGED_CYCLES = 128
 RING_CYCLES = 3
 
@@ -236,7 +241,7 @@ def calibrate(periods_ps):
     return slots, scale, trim, build_seconds + run_seconds
 
 
-def loop_deck(env, skew_ps, stop_ns):
+def loop_deck(env, skew_ps, stop_ns, step):
     vdd = env["vdd"]
     inputs = "dclk " + " ".join(f"dq{bit}" for bit in range(6, -1, -1))
     outputs = ["ready", "int_reset", "hold", "ring_en", "trim2", "trim1", "trim0"] + \
@@ -270,7 +275,7 @@ def loop_deck(env, skew_ps, stop_ns):
         f"xcore clk_a clk_b ring_en hold int_reset {enables} trim0 trim1 trim2 {comparators} ring_div vdd 0 emetra_core",
         "* Keep only what is measured: every vector of a whole run does not fit eight runs in memory",
         f".save {' '.join(LOOP_VECTORS)} " + " ".join(f"v(q{bit})" for bit in range(7)),
-        LOOP_OPTIONS,
+        LOOP_STEP[step],
         ".control",
         "set num_threads=1",
         f"tran {STEP_PS}p {stop_ns:.1f}n 0 {MAX_STEP_PS}p",
@@ -284,7 +289,7 @@ def loop_deck(env, skew_ps, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-def run_loop(env, skew_ps, slots, trim, judged_cycles):
+def run_loop(env, skew_ps, slots, trim, judged_cycles, step):
     slot_word = sum(slot << (3 * cell) for cell, slot in slots.items())
     delay = MAP_DELAY_PS[env["process"]]
     sources = [str(ROOT / name) for name in RTL + ["tb/emetra_loop_cosim.sv"]]
@@ -296,8 +301,9 @@ def run_loop(env, skew_ps, slots, trim, judged_cycles):
 
     # Ready rises about ten cycles in; judge 128 cycles after it
     stop_ns = CLOCK_DELAY_NS + (RING_CYCLES + 10 + judged_cycles) * PERIOD_NS + 1.0
-    Path("loop.sp").write_text(loop_deck(env, skew_ps, stop_ns))
-    progress(f"running the loop at {skew_ps:+.0f} ps for {stop_ns:.0f} ns")
+    Path("loop.sp").write_text(loop_deck(env, skew_ps, stop_ns, step))
+    progress(f"running the loop at {skew_ps:+.0f} ps for {stop_ns:.0f} ns, step control {step} "
+             f"({LOOP_STEP[step]})")
     _, loop_seconds = run(["ngspice", "-b", "loop.sp"], "loop.log", os.getcwd(), transient=True)
 
     level = env["vdd"] / 2
@@ -386,6 +392,9 @@ def main():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "process": os.environ["SIGNOFF_PROCESS"],
     }
+    step = os.environ.get("EMETRA_LOOP_STEP", "ci")
+    if step not in LOOP_STEP:
+        raise BenchError(f"unknown loop step control {step!r}, expected one of {', '.join(LOOP_STEP)}")
     if env["process"] not in MAP_DELAY_PS:
         raise BenchError(f"no mapping delay for process {env['process']}")
     os.chdir(os.environ["SIGNOFF_DIR"])
@@ -401,7 +410,7 @@ def main():
     progress(f"calibration step took {calibration_seconds:.1f} CPU s")
 
     codes, power, ring_edges, pump_ns, build_seconds, loop_seconds = run_loop(
-        env, args.skew_ps, slots, trim, args.judged_cycles)
+        env, args.skew_ps, slots, trim, args.judged_cycles, step)
     progress(f"loop step took {build_seconds + loop_seconds:.1f} CPU s "
              f"({build_seconds:.1f} to build the logic, {loop_seconds:.1f} in the transient)")
     skew = measure.skew_from_codes(codes, scale)
