@@ -1,8 +1,10 @@
 * Emetra line increments and additivity
 
-* Cap the step at 2p, because coarser steps shift the delays by several ps
-* With the cap in place, reltol 1e-4 moved no figure by more than 0.01 ps
-.options reltol=1e-3
+* Cap the step at 4p, because a 6p cap moved the code-5 sum by 0.26 ps
+* KLU and bypass with this cap keep every figure within 0.05 ps of a 2p run at 37 % of its CPU time
+* Note that the code-5 sum also moved 0.22 ps with bypass at 2p and with KLU alone at 4p, so check it against a 2p run before changing the options
+* At 2p, reltol 1e-4 moved no figure by more than 0.01 ps
+.options reltol=1e-3 klu bypass=1
 
 vdd vdd 0 {vdd}
 
@@ -74,7 +76,7 @@ xstbn stb out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * Wire estimate
 cwire out 0 8f
 
-.tran 2p 197.1n
+.tran 4p 197.1n
 
 .control
 set num_threads=1
