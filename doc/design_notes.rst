@@ -144,6 +144,11 @@ Unit margin and the slope at ss_cold
 Current match against the hot transfer
    In ``pump_match`` (``signoff sim``, schematic, the tree of commit 66db1b5) I_dn exceeded I_up at every corner and trim: by 0.67 to 0.88 % at tt, 0.59 to 1.14 % at ss_cold, 0.27 to 0.42 % at ff_hot, 0.63 to 0.97 % at -40 C and 0.79 to 0.99 % at 125 C (trims 0, 4 and 7). The sink pump's sn sat 18 to 25 mV above the drain of the replica sink unit in ``bias_match`` (nmid2), whose W 4 cascode runs at a third of the pump pair's current density and at a lower drain voltage. A W 8 cascode there (trial copy, not kept) lifted nmid2 past sn and turned the match into an UP excess of +0.04 to +0.26 % at tt, -0.48 to +0.07 % at ss_cold, +0.93 to +1.10 % at ff_hot and +0.63 to +0.84 % at 125 C. ``pump_transfer`` on that copy crossed zero within 1.53, 3.30 (trim 1), 0.89, 2.56 and 2.95 ps at tt, ss_cold, ff_hot, -40 C and 125 C, against 2.82, 3.87, 2.85, 2.58 and 5.30 ps, with no wrong-way step, and its five mismatch seeds within 5.82 ps. But the slopes then differed by 2.5 % at ff_hot and 2.45 % at 125 C (limit 2 %), against 1.22 and 0.73 %. A W 6 cascode gave 3.64 ps at 125 C and 2.3 % at ff_hot. At 125 C the transfer carries a dynamic UP excess of about 1.7 % in its slopes and a dynamic DN excess of about 4 ps at zero lead, so the slope row wants an UP excess of the DC currents below 0.3 % and the zero crossing wants one of at least 0.8 %: no reference setting meets both, and the W 4 cascode stays. This is the fourth recorded attempt on pump_matching and the fifth on the zero crossing; the dynamic terms at hot need a change in the pump itself.
 
+Short deck for the zero crossing
+   A ``pump_transfer`` run costs about 3.4 CPU minutes, too much for a row over eight seeds, so ``pump_zero`` reads the zero crossing alone at the trim that the calibration picks at the corner (4 at tt, 1 at ss_cold, 7 at ff_hot, chosen from the supply and checked against the corner by the post script). It runs the first eleven cycles of ``pump_transfer`` unchanged: six settle cycles at zero lead, then leads of 0, +5, -5, +10 and -10 ps, and the crossing is interpolated between the two leads that bracket it, as ``pump_transfer`` does. Outside +/-10 ps it is extrapolated from a line through the five leads. ``pump_zero_trims`` runs the same cycles at trims 1, 4 and 7 and prints the worst of them.
+
+   The first cut settled for four cycles and fitted a line to leads of +/-10 and +/-20 ps. It read 1.70, 5.02 and 3.03 ps at tt, ss_cold and ff_hot, against 1.50 ps (trim 4) and 3.98 ps (trim 1) in ``pump_transfer``. The pump's rails are still settling over these cycles: at ss_cold von_p rises from 89 to 203 mV over the first 18 cycles, and the crossing read after 4, 10 and 16 settle cycles was 5.0, 0.9 and -0.2 ps (trial copies of the deck, not kept). Within ``pump_transfer`` itself the symmetric pairs of leads give 3.5 ps at +/-5 ps and 0.3 ps at +/-20 ps at ss_cold, trim 1. So ``pump_transfer``'s crossing at ss_cold is read before the rails have settled, and the settled crossing there lies near zero. A short deck can only agree with ``pump_transfer`` by repeating its cycles. A 1 ns step ceiling in place of 200 ps moved the zero-lead cycle by 0.3 mV (0.4 ps) at tt, and KLU changed no crossing by more than 0.001 ps.
+
 Quantizer and phase detector
 ----------------------------
 

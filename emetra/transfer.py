@@ -36,12 +36,14 @@ def read_schedule(text):
 
 
 def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
-                   before_s=0.5e-9, tolerance_ps=5.0):
+                   before_s=0.5e-9, tolerance_ps=5.0, end_s=None):
     """Lead at the phase detector and change of V_int in each swept cycle.
 
     A cycle runs from just before its first rising edge to just before the
-    next cycle's. The first settle_cycles cycles and the last, which closes
-    the sweep, are not returned. Leads are t_B - t_A in ps and changes in mV.
+    next cycle's. The first settle_cycles cycles are not returned. Without
+    end_s the last cycle only closes the sweep and is not returned either;
+    with end_s the last cycle runs to end_s and is returned. Leads are
+    t_B - t_A in ps and changes in mV.
     """
     time, a_d, b_d, vint = (np.asarray(x, dtype=float) for x in (time, a_d, b_d, vint))
     for volts in (a_d, b_d, vint):
@@ -49,7 +51,8 @@ def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
     rise_a = crossings(time, a_d, level, "rise")
     rise_b = crossings(time, b_d, level, "rise")
     count = len(nominal_ps)
-    if count < settle_cycles + 2:
+    closing = 1 if end_s is None else 0
+    if count < settle_cycles + 1 + closing:
         raise MeasureError(f"{count} cycles leave nothing to measure after {settle_cycles} to settle")
     if len(rise_a) != count or len(rise_b) != count:
         raise MeasureError(f"expected {count} rising edges on each input, got {len(rise_a)} and {len(rise_b)}")
@@ -61,9 +64,64 @@ def cycle_transfer(time, a_d, b_d, vint, level, nominal_ps, settle_cycles,
     starts = np.minimum(rise_a, rise_b) - before_s
     if starts[0] < time[0]:
         raise MeasureError("the first cycle starts before the waveform")
+
+    # Close the last cycle at end_s, at least a cycle after its start
+    if end_s is not None:
+        spacing = np.median(np.diff(starts)) if count > 1 else 0.0
+        if end_s > time[-1]:
+            raise MeasureError(f"the waveform ends at {time[-1]:.4e} s, before the last cycle's end")
+        if end_s - starts[-1] < 0.9 * spacing or end_s <= max(rise_a[-1], rise_b[-1]):
+            raise MeasureError(f"the last cycle ends at {end_s:.4e} s, early against the others")
+        starts = np.append(starts, end_s)
+
     levels = np.interp(starts, time, vint)
     changes = np.diff(levels) * 1e3
-    return leads[settle_cycles:-1], changes[settle_cycles:]
+    return leads[settle_cycles:count - closing], changes[settle_cycles:]
+
+
+def sign_changes(leads, changes):
+    """Leads at which the changes, sorted by lead, change sign, by linear interpolation."""
+    zeros = []
+    for index in range(len(leads) - 1):
+        v0, v1 = changes[index], changes[index + 1]
+        if v0 == 0:
+            zeros.append(leads[index])
+        elif v0 * v1 < 0:
+            zeros.append(leads[index] + v0 * (leads[index + 1] - leads[index]) / (v0 - v1))
+    if changes[-1] == 0:
+        zeros.append(leads[-1])
+    return zeros
+
+
+def zero_crossing(leads_ps, changes_mv, reach=2.0):
+    """Lead at which the change of V_int crosses zero, read as transfer_figures reads it.
+
+    Where no two points bracket a sign change, the crossing is extrapolated
+    from a line fitted to all points, at most reach times the largest lead
+    taken. Returns the crossing in ps and whether it was extrapolated.
+    """
+    leads = np.asarray(leads_ps, dtype=float)
+    changes = np.asarray(changes_mv, dtype=float)
+    if leads.shape != changes.shape or leads.ndim != 1 or leads.size < 3:
+        raise MeasureError("the crossing needs matching leads and changes, three or more")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(changes))):
+        raise MeasureError("the leads or changes hold values that are not finite")
+    order = np.argsort(leads)
+    leads, changes = leads[order], changes[order]
+    if np.any(np.diff(leads) <= 0):
+        raise MeasureError("two cycles have the same lead")
+
+    # Fit a line to check the direction and to extrapolate
+    slope, intercept = np.polyfit(leads, changes, 1)
+    if slope > -FLAT_MV_PER_PS:
+        raise MeasureError(f"V_int does not fall as A leads (slope {slope:.4g} mV/ps)")
+    zeros = sign_changes(leads, changes)
+    if zeros:
+        return max(zeros, key=abs), False
+    zero = -intercept / slope
+    if abs(zero) > reach * np.max(np.abs(leads)):
+        raise MeasureError(f"the line crosses zero at {zero:.2f} ps, beyond {reach:g} times the leads taken")
+    return zero, True
 
 
 def transfer_figures(leads_ps, changes_mv, side_ps=50.0):
@@ -87,15 +145,7 @@ def transfer_figures(leads_ps, changes_mv, side_ps=50.0):
         raise MeasureError("two cycles of the sweep have the same lead")
 
     # Find each sign change
-    zeros = []
-    for index in range(len(leads) - 1):
-        v0, v1 = changes[index], changes[index + 1]
-        if v0 == 0:
-            zeros.append(leads[index])
-        elif v0 * v1 < 0:
-            zeros.append(leads[index] + v0 * (leads[index + 1] - leads[index]) / (v0 - v1))
-    if changes[-1] == 0:
-        zeros.append(leads[-1])
+    zeros = sign_changes(leads, changes)
     if not zeros:
         raise MeasureError("the transfer does not cross zero within the sweep")
     zero = max(zeros, key=abs)

@@ -238,3 +238,66 @@ def test_transfer_figures_rejects_two_flat_sides_away_from_zero():
     leads = np.array([-100, -50, -10, 10, 50, 100], dtype=float)
     with pytest.raises(MeasureError, match="flat"):
         transfer.transfer_figures(leads, [2, 2, 0.5, -0.5, -2, -2])
+
+
+def test_cycle_transfer_to_an_end_returns_the_last_cycle():
+    time, a_d, b_d, vint, _, _ = sweep()
+    leads, changes = transfer.cycle_transfer(time, a_d, b_d, vint, LEVEL, NOMINAL, SETTLE, end_s=time[-1])
+    assert leads == pytest.approx([300.0, -150.0, 80.0, -60.0, 0.0], abs=1e-3)
+    assert changes == pytest.approx([-12.0, 6.0, -3.2, 2.4, 7.0], abs=1e-6)
+
+
+def test_cycle_transfer_rejects_an_end_early_or_past_the_waveform():
+    time, a_d, b_d, vint, _, rise_b = sweep()
+    for name, end in [("past the waveform", time[-1] + 1e-9), ("half a cycle in", rise_b[-1] + PERIOD / 2)]:
+        print(f"checking an end {name}")
+        with pytest.raises(MeasureError):
+            transfer.cycle_transfer(time, a_d, b_d, vint, LEVEL, NOMINAL, SETTLE, end_s=end)
+
+
+ZERO_LEADS = np.array([0.0, 5.0, -5.0, 10.0, -10.0, 15.0, -15.0])
+
+
+@pytest.mark.parametrize("offset", [4.6, -13.1])
+def test_zero_crossing_known_answer(offset):
+    changes = -0.47 * (ZERO_LEADS - offset)
+    zero, extrapolated = transfer.zero_crossing(ZERO_LEADS, changes)
+    assert zero == pytest.approx(offset, abs=1e-6)
+    assert not extrapolated
+
+
+def test_zero_crossing_reads_as_the_transfer_does():
+    # Bend the line: the crossing comes from the two bracketing points, not from a fit
+    changes = -0.47 * (ZERO_LEADS - 2.0) + 0.02 * ZERO_LEADS ** 2
+    zero, _ = transfer.zero_crossing(ZERO_LEADS, changes)
+    order = np.argsort(ZERO_LEADS)
+    leads, sorted_changes = ZERO_LEADS[order], changes[order]
+    assert zero == pytest.approx(transfer.sign_changes(leads, sorted_changes)[0], abs=1e-9)
+    assert zero == pytest.approx(0.0 + 5.0 * changes[0] / (changes[0] - changes[1]), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [21.0, -24.5])
+def test_zero_crossing_extrapolates_beyond_the_leads(offset):
+    changes = -0.47 * (ZERO_LEADS - offset)
+    zero, extrapolated = transfer.zero_crossing(ZERO_LEADS, changes)
+    assert zero == pytest.approx(offset, abs=1e-6)
+    assert extrapolated
+
+
+def test_zero_crossing_rejects_bad_input():
+    changes = -0.47 * (ZERO_LEADS - 3.0)
+    repeated = ZERO_LEADS.copy()
+    repeated[2] = 5.0
+    cases = {
+        "swapped inputs, V_int rising as A leads": (ZERO_LEADS, -changes),
+        "a flat transfer": (ZERO_LEADS, np.zeros(7)),
+        "a crossing far beyond the leads taken": (ZERO_LEADS, changes - 20.0),
+        "a NaN change": (ZERO_LEADS, np.where(ZERO_LEADS == 10, np.nan, changes)),
+        "two cycles at the same lead": (repeated, changes),
+        "two points": (ZERO_LEADS[:2], changes[:2]),
+        "unmatched lengths": (ZERO_LEADS, changes[:-1]),
+    }
+    for name, (leads, case) in cases.items():
+        print(f"checking a crossing with {name}")
+        with pytest.raises(MeasureError):
+            transfer.zero_crossing(leads, case)
