@@ -149,6 +149,16 @@ Short deck for the zero crossing
 
    The first cut settled for four cycles and fitted a line to leads of +/-10 and +/-20 ps. It read 1.70, 5.02 and 3.03 ps at tt, ss_cold and ff_hot, against 1.50 ps (trim 4) and 3.98 ps (trim 1) in ``pump_transfer``. The pump's rails are still settling over these cycles: at ss_cold von_p rises from 89 to 203 mV over the first 18 cycles, and the crossing read after 4, 10 and 16 settle cycles was 5.0, 0.9 and -0.2 ps (trial copies of the deck, not kept). Within ``pump_transfer`` itself the symmetric pairs of leads give 3.5 ps at +/-5 ps and 0.3 ps at +/-20 ps at ss_cold, trim 1. So ``pump_transfer``'s crossing at ss_cold is read before the rails have settled, and the settled crossing there lies near zero. A short deck can only agree with ``pump_transfer`` by repeating its cycles. A 1 ns step ceiling in place of 200 ps moved the zero-lead cycle by 0.3 mV (0.4 ps) at tt, and KLU changed no crossing by more than 0.001 ps.
 
+Headroom at every corner
+   On the tree of commit e7a9a5e the smallest saturation margin with out at VCM +/- 150 mV belongs to the pfet steering device with out high at tt and ff_hot, and to the sink units with out low at ff_hot (90 mV), from ngspice on a copy of the ``pump_match`` deck with each term printed. A first change widened the pfet pair to W 48 and the nfet pair to W 16 (replica diode of the nfet rail left at W 1.5), shortened both pfet rail resistors to L 15, grew the von_p capacitor to 55 um square and widened the bias block's cascode copies alike. ``signoff sim signoff/emetra.toml pump_match --corner tt,ss_cold,ff_hot`` on that working tree (schematic) gave 157.6, 117.2 and 120.3 mV of margin and 0.72, 1.10 and 0.32 % of current mismatch. ``pump_follower``, ``bias_loop``, ``bias_startup`` and ``ota_loop`` met their rows at the three corners in the same way. ``signoff sim signoff/emetra.toml pump_transfer`` at tt, ss_cold and ff_hot, with the -40 and 125 C runs of the tt call, gave zero crossings of +0.89, +1.46 and +2.83 ps, -10.61 ps at -40 C (trim 1) and +4.58 ps at 125 C, no wrong-way step, and slopes within 1.49, 3.38 (ss_cold, trim 7), 0.74, 2.30 and 1.09 %. The slope rows fail at ss_cold and -40 C, so the change is not kept.
+
+   The three attempts below ran ngspice on copies of the ``pump_transfer`` and ``pump_match`` decks of that run with trial cells (not kept). Attempt 1 scaled the pair drivers with the pairs (pfet pair pull-up W 9 and pull-down W 48, nfet pair W 53.3 and 5.33), with and without the second stages at W 24/12 and 40/20. It gave crossings of +13.9 and -9.6 ps with slopes 16.3 and 9.3 % apart at ss_cold, and +11.4 and -13.3 ps with slopes 4.2 and 3.6 % apart at -40 C. Attempt 2 put back one side at a time. With the pfet side back at W 32 the pfet units kept only 96.6 mV at ss_cold, and with the nfet pair back at W 12 the sink units kept 91.9 mV at ff_hot. The -40 C crossing at trim 1 was -11.6 ps with the W 16 nfet pair and -2.6 ps with W 12, and the ss_cold slopes stayed 3.0 to 3.3 % apart in both, so the cold crossing follows the nfet pair and the cold slope follows the shorter pfet rail. Attempt 3 took a W 48 pfet pair, an L 17 rail and a W 14 nfet pair, from a sweep of the margins over pair widths and rail lengths. Its margins are 110.0, 133.7 and 105.2 mV and its mismatch 0.85, 1.07 and 0.68 %, but the transfer still gave slopes 2.21 % apart at ss_cold (limit 2 %) and a crossing of -6.29 ps at -40 C (slopes 1.78 % apart), with +1.69, +3.98 and +2.72 ps at tt, ss_cold and ff_hot and slopes 0.96 and 0.80 % apart at tt and ff_hot. 125 C was not run. The pfet rail sets both the pair's margin at ff_hot and the slope at ss_cold, and the nfet pair's width sets both the sink units' margin at ff_hot and the crossing at -40 C. A rail that follows the corner, or units with a smaller Vdsat, is the next choice.
+
+Zero-crossing sigma by device group
+   ``signoff sim signoff/emetra.toml pump_zero --corner tt`` over eight seeds gave 4.21 ps on commit e7a9a5e and 4.26 ps on a trial copy of it with the first headroom change. Gate offsets of one Pelgrom sigma, one device or group at a time, in the same deck at nominal (ngspice on a copy of its run, crossing +0.89 ps) moved the crossing by -1.69 ps for the nfet replica unit in ``bias_match`` and -1.57 ps for the pfet one. The UP flop's clocked pull-down (xn3) moved it by -1.27 ps, its output inverter's nfet by -0.81 ps and its state buffer by 0.46 to 0.68 ps, and each steering device by 0.63 to 0.74 ps. The enabled source and sink units together moved it by 0.63 and 0.69 ps, the nfet rail's replica diode by -0.98 ps, and each pair driver by at most 0.72 ps. The bench's input buffers, the OTA, the follower, the reset AND and the poly resistors each moved it by less than 0.35 ps. With the DN flop and the off-side drivers taken as mirrors of those measured, the root sum is about 4.6 ps. One ngspice draw's threshold offsets, put back as gate sources group by group, added up to within 0.2 ps of that draw's own crossing (-0.69 ps), so the terms add linearly. Outside signoff the same seed draws other values, so the draws of the eight rows' seeds were not split this way.
+
+   Three attempts grew these devices in trial copies of the tree of commit e7a9a5e (not kept), each read with the command above. Attempt 1 made each bias_match replica four units in parallel with their cascodes four times as wide, and every device and the state capacitor of the phase detector four times as wide. The replica terms fell to -0.67 and -0.61 ps and the xn3 term to -0.52 ps, but the sigma read 4.38 ps and the nominal crossing moved to +4.11 ps. Attempt 2 kept the four-unit replicas and grew only the flop's precharge pfet from W 0.42 L 0.15 to W 0.84 L 0.3, and read 4.64 ps. Attempt 3 took attempt 1 with the pump's first inverters four times and its second stages twice as wide, and read 3.48 ps. Its nominal crossing is +0.66 ps against +1.50 ps on commit e7a9a5e (the same command with ``--samples 0``), but its transfer at the corners, the reset pulse and the bias loop were not run. The added devices redraw every seed after them, so eight seeds judge each design on new draws. The random term is spread over the bias replicas, both flops, the steering pairs and the drivers, and no single group carries it.
+
 Quantizer and phase detector
 ----------------------------
 
