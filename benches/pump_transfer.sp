@@ -65,13 +65,15 @@ cvint vint 0 10f
 * Hold the charge of each cycle to a tenth of a femtocoulomb
 * At the default reltol the charge of one cycle scattered by about 3 fC, which read as wrong-way steps
 .options reltol=1e-4
+* Solve with KLU, which moved no crossing by more than 0.001 ps and the slope match by 0.005 points
+* Leave bypass off, because it moved the crossings by 9 to 10 ps and gave seven wrong-way steps
+.options klu
 
 .control
 set num_threads=1
 
-* Read the supply
-op
-let supply = v(vdd)
+* Read the supply from its source, without an operating point of its own
+let supply = @vdd[dc]
 set supply = "$&supply"
 
 * Sweep trims 1, 4 and 7, each in a run under 1 us so that the 6-digit PWL times keep 1 ps
