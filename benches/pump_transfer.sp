@@ -65,9 +65,8 @@ cvint vint 0 10f
 * Hold the charge of each cycle to a tenth of a femtocoulomb
 * At the default reltol the charge of one cycle scattered by about 3 fC, which read as wrong-way steps
 .options reltol=1e-4
-* Solve with KLU, which moved no crossing by more than 0.001 ps and the slope match by 0.005 points
+* Keep the default solver, because KLU moved the slope match by 0.11 points at ff_hot
 * Leave bypass off, because it moved the crossings by 9 to 10 ps and gave seven wrong-way steps
-.options klu
 
 .control
 set num_threads=1
