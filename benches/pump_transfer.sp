@@ -117,7 +117,7 @@ foreach trim $trims
   * Run the sweep
   alter @va[pwl] = [ $apoints ]
   alter @vb[pwl] = [ $bpoints ]
-  * Keep the 200 ps ceiling, because 500 ps and 1 ns moved the slope match by 0.06 and 0.09 points
+  * Keep the 200 ps ceiling, because 500 ps and 1 ns with KLU moved the slope match by 0.06 and 0.09 points
   tran 10p $&stop 0 200p
   wrdata transfer_{$trim}.dat v(a_d) v(b_d) v(vint)
 end

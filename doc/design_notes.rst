@@ -204,3 +204,21 @@ CPU time
    ``make test`` now runs ``signoff run`` with at most six runs at a time (``SIGNOFF_JOBS``, never more than the machine's cores), because each run's CPU time grows when all eight cores are busy. In the ``.ci/run`` of commit bbbe09c a loop run took 16.4 to 16.5 CPU minutes at tt and ff_hot, 19.9 and 21.4 at ss_cold and 14.0 and 15.0 on the two mismatch seeds, against 19.5 to 24.3 minutes with eight runs at a time in that of commit 66db1b5, with the same figures; the whole run took 178 CPU minutes against 210, and 32 minutes against 28. A loop run still misses the 12-minute budget. In the ``.ci/run`` of commit d6f5f8c, with the two-stage follower, a loop run took 16.0 to 22.4 CPU minutes and the whole run 190 CPU minutes and 33.5 minutes.
 
    One loop run of the first landing (ring transient, calibration and 2.83 us of the loop) took 66.6 to 70.7 CPU minutes at tt and ff_hot and 78 to 79 at ss_cold in that CI run, with eight runs side by side on 8 cores, against the 12 minutes of the budget. The loop deck has about 940 MOSFETs with the kit's buffers, and ngspice needed about 470 accepted points and 2,700 Newton iterations a cycle (a 16-cycle run at tt). The block benches took, in single runs outside CI: ota_loop 2 to 3 s, bias_startup 4 to 5 s, pump_match 4 s, pfd_reset 21 to 28 s, quant_decide 85 to 94 s, ring_div 57 to 100 s a temperature, line_add about 320 s. The loop's 2 ps per-edge accuracy needs tight tolerances in the ring transient (its pulse died after two laps at reltol 2e-3), while the loop transient runs at ngspice's default tolerances, where its steps are set by convergence.
+
+   The pump transfer's deck was tried with ngspice's levers one after another, alone on one core at tt and 27 C with other runs on the machine's other cores (``signoff sim`` of pump_transfer with ``--samples 0 --at temp=27``, schematic, trial copies of the deck on the tree of commit e7a9a5e, and for the deck without an operating point of its own the tree of commit 319084e). CPU seconds are ngspice's and the post script's, from ``/usr/bin/time``:
+
+   ===============================  ========  ===============================  ===========  ===========
+   Deck                             CPU s     Crossings at trims 1, 4, 7       Slope match  Wrong steps
+   ===============================  ========  ===============================  ===========  ===========
+   As committed in e7a9a5e          206.6     +2.467, +1.500, +1.225 ps        0.548 %      0
+   No op of its own                 199.9     +2.467, +1.500, +1.225 ps        0.548 %      0
+   No op, KLU                       202.7     +2.467, +1.499, +1.225 ps        0.543 %      0
+   No op, KLU, bypass               146.3     -8.046, -7.167, -7.594 ps        0.655 %      7
+   No op, KLU, 500 ps ceiling       159.9     +2.474, +1.911, +1.231 ps        0.601 %      0
+   No op, KLU, 1 ns ceiling         158.9     +2.196, +1.932, +1.138 ps        0.629 %      0
+   ===============================  ========  ===============================  ===========  ===========
+
+   KLU held the crossings at ss_cold (-1.185 against -1.237 ps at trim 7, slope match 1.624 against 1.628 %), but at ff_hot it moved the slope match from 0.845 to 0.958 % and the crossing at trim 4 from 2.264 to 2.346 ps, in 161.9 against 203.3 CPU s. So the deck keeps the default solver and its 200 ps ceiling, and leaves bypass off. Above a 500 ps ceiling the steps between edges are set by the truncation error, since 1 ns took no less time. The deck now reads its supply from the source instead of solving an operating point first, which leaves every figure unchanged and saved about 3 % here, so a run still takes about 3.3 CPU minutes against the budget's 2. The deck of e7a9a5e took 250.8 s in the first of these runs and 206.6 s in the last, with more runs sharing the machine in the first, so differences of less than a fifth between them are machine load rather than the lever.
+
+Mismatch row on the short deck
+   The five mismatch seeds of the transfer's zero crossing cost about 17 CPU minutes on ``pump_transfer``. ``pump_zero_trims`` runs the same first eleven cycles at trims 1, 4 and 7, and on the same five seeds it read each seed's worst crossing within 0.64 ps of ``pump_transfer`` (``signoff sim`` of both benches in one run at tt, ``--samples 5 --at temp=27``, schematic, a trial copy of the bench rows with both figures on the tree of commit 319084e). The worst crossings were 0.999, 0.316, 1.396, 5.521 and 9.911 ps on ``pump_transfer`` and 0.998, 0.315, 1.398, 5.521 and 9.272 ps on ``pump_zero_trims``. Every other trim agreed within 0.008 ps. The only larger gap is trim 1 of seed 5, at -9.911 against -9.272 ps, where the crossing lies beyond the short deck's -10 ps lead, so the short deck extrapolates a line through its five leads and ``pump_transfer`` interpolates between its -10 and -15 ps leads. Both benches drew the same devices for each seed, since their first transient solutions agree to 0.01 mV at every node while bias_p differs by 3 to 7 mV from one seed to the next. The row now reads ``pump_zero_trims.zero_offset_worst_ps``, and the ten runs of the five seeds took 1260 CPU s in all. A ``pump_zero_trims`` run takes 41 CPU s at tt against about 200 s for ``pump_transfer`` (``signoff sim signoff/emetra.toml pump_zero_trims --corner tt --samples 2 --at temp=27``, schematic, the same tree with this row). Seed 5 is outside the 8 ps limit on both benches.
