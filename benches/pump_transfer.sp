@@ -65,13 +65,14 @@ cvint vint 0 10f
 * Hold the charge of each cycle to a tenth of a femtocoulomb
 * At the default reltol the charge of one cycle scattered by about 3 fC, which read as wrong-way steps
 .options reltol=1e-4
+* Keep the default solver, because KLU moved the slope match by 0.11 points at ff_hot
+* Leave bypass off, because it moved the crossings by 9 to 10 ps and gave seven wrong-way steps
 
 .control
 set num_threads=1
 
-* Read the supply
-op
-let supply = v(vdd)
+* Read the supply from its source, without an operating point of its own
+let supply = @vdd[dc]
 set supply = "$&supply"
 
 * Sweep trims 1, 4 and 7, each in a run under 1 us so that the 6-digit PWL times keep 1 ps
@@ -116,6 +117,7 @@ foreach trim $trims
   * Run the sweep
   alter @va[pwl] = [ $apoints ]
   alter @vb[pwl] = [ $bpoints ]
+  * Keep the 200 ps ceiling, because 500 ps and 1 ns with KLU moved the slope match by 0.06 and 0.09 points
   tran 10p $&stop 0 200p
   wrdata transfer_{$trim}.dat v(a_d) v(b_d) v(vint)
 end
