@@ -27,7 +27,7 @@ MAX_STEP_PS = 500
 RING_OPTIONS = ".options klu reltol=1e-4 trtol=1"
 
 # Step control of the loop transient, by the name in EMETRA_LOOP_STEP
-# ngspice holds trtol at 1 in a deck with XSPICE devices. CI's setting reads a few ps from the
+# ngspice holds trtol at 1 in a deck with XSPICE devices. CI's setting reads about 8 ps below the
 # converged one, which make loop-converged runs outside CI (design notes, Loop step control).
 LOOP_STEP = {
     "ci": ".options klu",

@@ -193,7 +193,7 @@ Loop at ff_hot and under mismatch
    In the same run the loop sat at code 7 for all 128 cycles at +300 ps on ff_hot, and read -300 ps as +2.4 ps, so ff_hot reads about 300 ps high. The two mismatch seeds read +300 ps as 507 and 631 ps (mean codes 6.02 and 6.56). At ss_cold (trim 1) both signs read about 33 ps low (+300 ps as 266.6 ps, -300 ps as -332.6 ps). None of these causes is diagnosed yet. ff_hot also has the pump's 5.9 % up and down mismatch from the bias block's pfet replica.
 
 Loop with the rebuilt pump
-   In the ``.ci/run`` of commit 4c493f2 (schematic, 128 judged cycles) the loop read +300 ps 7.43, 4.27 and 4.01 ps off and -300 ps 3.64, 3.07 and 3.09 ps off at tt, ss_cold and ff_hot, so the pump's transfer was the cause of the 45 to 300 ps errors above. The two mismatch seeds read +300 ps 40.7 and 1.04 ps off. On the seed that misses, the per-cycle table shows the loop settling with B leading A by 17 ps on average at the phase detector, while the transfer's zero crossing on five seeds of its own stays within 6.8 ps, so the replica line's uncalibrated half-cells are the first suspect.
+   In the ``.ci/run`` of commit 4c493f2 (schematic, 128 judged cycles) the loop read +300 ps 7.43, 4.27 and 4.01 ps off and -300 ps 3.64, 3.07 and 3.09 ps off at tt, ss_cold and ff_hot, so the pump's transfer was the cause of the 45 to 300 ps errors above. The two mismatch seeds read +300 ps 40.7 and 1.04 ps off. On the seed that misses, the per-cycle table shows the loop settling with B leading A by 17 ps on average at the phase detector, while the transfer's zero crossing on five seeds of its own stays within 6.8 ps. This note first named the replica line's uncalibrated half-cells as the first suspect and set the mean lead aside, which misread the split. The loop forces the mean lead to the PFD and pump's own zero crossing whatever the lines do, so the mean lead is that term alone, and the lines' term is the signed error plus the mean lead (see Offset split of the loop below). A mean lead of -17 ps lies far outside the zero crossing's 2.5 ps share of sigma, so the PFD and pump were as much a suspect as the lines.
 
 Loop with the matched pump
    In the ``.ci/run`` of commit e1e8df1 (schematic, 128 judged cycles) the loop read +300 ps 4.27, 12.84 and 5.19 ps off and -300 ps 2.68, 14.04 and 4.27 ps off at tt, ss_cold and ff_hot, against 7.43, 4.27 and 4.01 and 3.64, 3.07 and 3.09 ps with the unmatched pump. At ss_cold both signs read about 13 ps high: the calibration picked trim 1 there, where the transfer crosses zero at -22.6 ps (previous note), and the per-cycle tables settle with a mean lead of -31 and -23 ps at the phase detector. The two mismatch seeds read 40.7 and 10.2 ps off, against 40.7 and 1.0 ps.
