@@ -204,6 +204,56 @@ Loop with the narrow-unit pump
 Loop with the two-stage follower
    In the ``.ci/run`` of commit d6f5f8c (schematic, 128 judged cycles) the loop read +300 ps 5.85, 9.15 and 4.01 ps off and -300 ps 0.48, 7.96 and 3.09 ps off at tt, ss_cold and ff_hot; only -300 ps at tt moved (from 2.06 ps). The two mismatch seeds, redrawn by the follower's added devices, read 34.4 and 13.5 ps off. Power at tt rose from 1.87 to 2.18 mW with the follower's 200 uA output stage.
 
+Offset split of the loop
+   The loop settles where the phase detector, pump and integrator leave V_int unchanged on average, so it holds the mean lead of B_d over A_d at that term's own zero crossing whatever the lines do. The signed error of a run therefore splits exactly into the lines' term and the mean lead (signed error = line term - mean lead), where the lines' term is the replica against the mapped line at the operating codes. ``loop.py`` prints both, ``line_offset_ps`` and ``mean_lead_ps``, from ``cycles.txt``. Each judged code sets the lead of the cycle after it, so the mean lead is taken over those 128 cycles. Taken over the judged cycles themselves it can differ by about one quantization step.
+
+   The table gives every loop run in ps, from the ``.ci/run`` of commit a10b9f8 under ``taskset -c 0,1`` (trapezoidal integration at reltol 1e-3) and from ``make loop-converged`` on the tree of commit 5f94509 (gear at reltol 1e-3), whose cells and loop bench are those of a10b9f8. Both are schematic runs with 128 judged cycles.
+
+   ===================  ===============  ============  ============  ======================  ===================  ===================
+   Run                  CI signed error  CI line term  CI mean lead  Converged signed error  Converged line term  Converged mean lead
+   ===================  ===============  ============  ============  ======================  ===================  ===================
+   +300 ps, tt          -5.846           -3.056        +2.790        +2.061                  +3.418               +1.357
+   -300 ps, tt          -0.480           +0.630        +1.110        +1.102                  +1.559               +0.457
+   +300 ps, ss_cold     -9.154           -16.634       -7.480        -1.822                  -7.120               -5.298
+   -300 ps, ss_cold     -7.955           -9.504        -1.549        -5.511                  -9.446               -3.936
+   +300 ps, ff_hot      +4.011           +6.033        +2.022        +4.011                  +6.541               +2.530
+   -300 ps, ff_hot      +3.086           +5.636        +2.550        +3.086                  +6.272               +3.186
+   +300 ps, tt, seed 1  +34.405          +22.484       -11.921       +39.115                 +25.678              -13.437
+   +300 ps, tt, seed 2  -13.452          -7.718        +5.734        -15.062                 -8.411               +6.651
+   ===================  ===============  ============  ============  ======================  ===================  ===================
+
+   The step error sits mostly in the line term at tt and ss_cold (+6.5 and +9.5 ps of the +7.9 and +7.3 ps at +300 ps), as Loop step control found. At ff_hot both settings read the same codes. On seed 1 the line term is +25.5 ps from nominal and the mean lead -14.7 ps, so both terms carry the miss in the same direction, and seed 2 moves both the other way (-4.7 and +2.9 ps). The line term waits for the half-cells' matching (Emetra architecture, Budgets, sigma_h at most 1.2 %), and the mean lead for the zero crossing's sigma (Zero-crossing sigma by device group). At ss_cold the converged line term of -7.1 ps at +300 ps sits at the 7 ps share of the replica term, and -9.4 ps at -300 ps above it.
+
+Loop step control
+   ngspice holds trtol at 1 in a deck with XSPICE devices, so the loop transient's steps are set by reltol and the integration method. Run alone on a core at tt on main at commit 58fd9e5, trapezoidal integration at reltol 1e-3 read +300 ps as 294.15 ps, where reltol 2.5e-4 and gear at reltol 1e-3 both read 302.06 ps. The loop therefore reads five codes of 128 (7.9 ps) low at tt at CI's setting, and 7.3 ps low at ss_cold (290.85 against 298.18 ps with gear). The mean lead moved by less than 1.5 ps in both cases, so the step error lies in the lines' delays in the loop transient, not in the pump's charge.
+
+   In the ``loop.dat`` of the tt rerun at CI's setting in the table below (accepted points only, 442 a cycle) 222 points fall in the 4 ns after the rising clock edge and 192 in the 4 ns from the falling edge through the strobe and the mapping, with a median step of 18.6 ps. The remaining 12 ns of each cycle take 28 points at the 500 ps step ceiling, so nothing forces small steps outside the edges, and a larger ceiling or looser tolerances outside the edge windows have little to save. ngspice also ignores a new reltol set with ``option`` when a stopped transient resumes, so the tolerance can't be changed by window.
+
+   The table gives the settings that were run (``signoff sim signoff/emetra.toml loop_p300``, schematic). The first six rows are runs alone on a core on main at commit 58fd9e5. The rest ran on the tree of commit 6f98a87 with seven to twelve runs sharing 8 cores, in a trial copy of ``benches/loop.py`` that set the step control. CPU is that of the loop transient alone.
+
+   =======================================  ==========  ==========  ===============  ==================================
+   Loop transient                           tt CPU (s)  tt reading  ss_cold reading  Mean lead and line term at tt (ps)
+   =======================================  ==========  ==========  ===============  ==================================
+   trapezoidal, reltol 1e-3 (CI)            900         294.15      290.85 (CI run)  +2.82, -3.03
+   trapezoidal, reltol 5e-4                 1330        298.90
+   trapezoidal, reltol 2.5e-4               1765        302.06
+   gear, reltol 1e-3 (make loop-converged)  1432        302.06      298.18 (1743 s)  +1.34, +3.40
+   gear, reltol 2e-3                        1014        298.90
+   gear, reltol 5e-3                        655         290.99
+   trapezoidal, reltol 1e-3, rerun          854         294.154                      +2.790, -3.056
+   same, vntol 1e-5, abstol 1e-10           835         294.154                      +2.292, -3.554
+   same, vntol 1e-4, abstol 1e-9            757         294.154     288.40 (946 s)   +2.839, -3.007
+   same, vntol 1e-3, abstol 1e-8            744         297.32                       +1.721, -0.962
+   vntol 1e-4, abstol 1e-9, 1 ns ceiling    821         296.96                       +2.378, -0.662
+   vntol 1e-4, abstol 1e-9, 2 ns ceiling    823         297.09                       +1.400, -1.514
+   trapezoidal, reltol 1e-3, bypass=1       641         290.99      307.96 (749 s)   +5.871, -3.138
+   gear, reltol 1e-3, bypass=1              797         300.48                       +2.775, +3.255
+   =======================================  ==========  ==========  ===============  ==================================
+
+   Bypass moved the mean lead by 3.1 ps at tt and by 11.4 ps at ss_cold (-7.48 to -18.90 ps), and it also left ``ready`` at 0.83 V in the operating point, which the bench counted as a second rise. It is not used. A vntol of 1e-4 with an abstol of 1e-9 spared the nodes near a rail their microvolt convergence and took 11 % less CPU time at tt, where no reading moved and the mean lead moved by 0.05 ps, but at ss_cold it read one code (2.44 ps) lower than CI's 290.85 ps. At ff_hot it read 304.011 ps as CI's setting did, in 784 against 837 CPU s. A vntol of 1e-3 moved tt by two codes, and a step ceiling of 1 or 2 ns in place of 500 ps moved it by two codes and saved nothing, because fewer accepted points came with more rejected ones. None of these is used. No setting within 2 ps of the converged reading fits two-core CI: gear at reltol 1e-3 costs 59 % more than CI's setting in the loop transient, and the eight gear runs of ``make loop-converged`` on the tree of commit 5f94509 took 174 CPU minutes (19.5 to 26.7 a run, eight runs sharing six cores), 87 minutes on two cores before any other bench. CI keeps trapezoidal integration at reltol 1e-3 with the default vntol and abstol, and its loop figures carry a step error of about -8 ps (README, Results). ``make loop-converged`` runs CI's eight loop runs with gear at reltol 1e-3, outside CI.
+
+   The ring transient was compared the same way, its 15 periods against a run at its present options. bypass=1 moved them by up to 0.113 ps at ss_cold and moved FS from 1417.0 to 1415.3 ps at tt, and vntol 1e-4 with abstol 1e-9 by 0.042, 0.118 and 0.059 ps at tt, ss_cold and ff_hot, against 0.1 ps allowed. Neither is used, so the ring keeps reltol 1e-4 and trtol 1.
+
 CPU time
    In the ``.ci/run`` of commit e1e8df1 a loop run took 13.6 to 20.9 CPU minutes (ss_cold the longest), eight runs side by side on 8 cores, and the whole run 170 CPU minutes, the pump transfer now sweeping three trims. With the rebuilt pump before its current match a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
 
@@ -229,6 +279,28 @@ CPU time
    ===============================  ========  ===============================  ===========  ===========
 
    KLU held the crossings at ss_cold (-1.185 against -1.237 ps at trim 7, slope match 1.624 against 1.628 %), but at ff_hot it moved the slope match from 0.845 to 0.958 % and the crossing at trim 4 from 2.264 to 2.346 ps, in 161.9 against 203.3 CPU s. So the deck keeps the default solver and its 200 ps ceiling, and leaves bypass off. Above a 500 ps ceiling the steps between edges are set by the truncation error, since 1 ns took no less time. The deck now reads its supply from the source instead of solving an operating point first, which leaves every figure unchanged and saved about 3 % here, so a run still takes about 3.3 CPU minutes against the budget's 2. The deck of e7a9a5e took 250.8 s in the first of these runs and 206.6 s in the last, with more runs sharing the machine in the first, so differences of less than a fifth between them are machine load rather than the lever.
+
+   The ``.ci/run`` of commit a10b9f8 on a clean clone with an empty HOME under ``taskset -c 0,1`` (two benches at a time, nothing else running on the machine) took 71.1 minutes and 141.8 CPU minutes. Its loop runs took 12.1 to 16.7 CPU minutes, against 16.0 to 24.3 in the two-core run of commit 58fd9e5 with trial runs sharing the machine and 16.0 and 16.2 at tt and ff_hot in the trial runs of Loop step control at CI's setting, with seven to twelve runs sharing the machine, so a loop run's CPU time depends mostly on the load of the machine's other cores. The levers that took it there are the short deck for the five mismatch seeds of the zero crossing (Mismatch row on the short deck), which removed five ``pump_transfer`` runs, and the quiet machine. Every other lever tried moved a figure past its allowance (Loop step control, and the pump transfer's table above). The table gives each bench's CPU minutes a run: the loop runs from that CI run, the block benches from single runs at tt on the tree of commit 319084e with other runs on the machine's other cores (``signoff sim`` with ``--samples 0 --at temp=27``, or ``--samples 2`` for the two zero-crossing decks).
+
+   ============================================================  ==========  =================  ====================  ======
+   Bench                                                         Runs in CI  CPU minutes a run  CPU minutes in CI     Source
+   ============================================================  ==========  =================  ====================  ======
+   loop_p300, loop_m300 at tt                                    2           13.31, 12.08       25.4                  CI run
+   loop_p300, loop_m300 at ss_cold                               2           16.72, 16.55       33.3                  CI run
+   loop_p300, loop_m300 at ff_hot                                2           12.62, 12.71       25.3                  CI run
+   loop_p300, two mismatch seeds                                 2           13.47, 13.86       27.3                  CI run
+   pump_transfer                                                 5           3.33               16.7                  tt run
+   pump_zero_trims                                               5           0.69               3.4                   tt run
+   pump_zero                                                     8           0.27               2.2                   tt run
+   ring_div                                                      6           0.37               2.2                   tt run
+   quant_decide                                                  3           0.58               1.7                   tt run
+   line_add                                                      1           1.18               1.2                   tt run
+   pfd_reset                                                     3           0.19               0.6                   tt run
+   ota_loop, pump_match, bias_startup, pump_follower, bias_loop  15          0.01 to 0.11       1.0                   tt run
+   Whole .ci/run, two cores                                      1                              141.8 (71.1 minutes)  CI run
+   ============================================================  ==========  =================  ====================  ======
+
+   A loop run still misses the architecture's 12 minutes at every corner, and ss_cold by 4.7 minutes, so it stays on the pending list (review_r10_cpu).
 
 Mismatch row on the short deck
    The five mismatch seeds of the transfer's zero crossing cost about 17 CPU minutes on ``pump_transfer``. ``pump_zero_trims`` runs the same first eleven cycles at trims 1, 4 and 7, and on the same five seeds it read each seed's worst crossing within 0.64 ps of ``pump_transfer`` (``signoff sim`` of both benches in one run at tt, ``--samples 5 --at temp=27``, schematic, a trial copy of the bench rows with both figures on the tree of commit 319084e). The worst crossings were 0.999, 0.316, 1.396, 5.521 and 9.911 ps on ``pump_transfer`` and 0.998, 0.315, 1.398, 5.521 and 9.272 ps on ``pump_zero_trims``. Every other trim agreed within 0.008 ps. The only larger gap is trim 1 of seed 5, at -9.911 against -9.272 ps, where the crossing lies beyond the short deck's -10 ps lead, so the short deck extrapolates a line through its five leads and ``pump_transfer`` interpolates between its -10 and -15 ps leads. Both benches drew the same devices for each seed, since their first transient solutions agree to 0.01 mV at every node while bias_p differs by 3 to 7 mV from one seed to the next. The row now reads ``pump_zero_trims.zero_offset_worst_ps``, and the ten runs of the five seeds took 1260 CPU s in all. A ``pump_zero_trims`` run takes 41 CPU s at tt against about 200 s for ``pump_transfer`` (``signoff sim signoff/emetra.toml pump_zero_trims --corner tt --samples 2 --at temp=27``, schematic, the same tree with this row). Seed 5 is outside the 8 ps limit on both benches.

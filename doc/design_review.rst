@@ -148,3 +148,43 @@ After the first landing the loop was simulated as it stood, and a reviewer read 
      - serious
      - ota_loop loads the OTA with the quantizer subcircuit in track, and the compensation restores 55 deg.
      - Bench ``ota_loop`` with rows ota_gain, ota_phase_margin and ota_reset_phase_margin at every corner. Built; the figures are in the CI run.
+
+Review of the two-core CI run
+-----------------------------
+
+Once the loop read within 10 ps at every corner, main at commit 58fd9e5 was run on a clean clone on 8 cores and on two cores, and the loop at tt and ss_cold at several step controls. Findings R20 to R24 come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R20
+     - The loop holds the mean lead of B_d over A_d at the phase detector and pump's own zero, so a run's signed error splits into a line term (the replica against the mapped line at the operating codes) and the mean lead. On mismatch seed 1 the lines moved by +25.5 ps and the phase detector and pump by +14.7 ps, and the transfer's zero crossing has a sigma of 4.1 to 5.4 ps over sixteen seeds against its 2.5 ps share.
+     - serious
+     - Print the split in every loop run. Find the devices that move the zero crossing and grow them until its sigma over eight seeds is at most 2.5 ps. The line term waits for the half-cell matching of R14.
+     - ``loop.py`` prints ``line_offset_ps`` and ``mean_lead_ps`` (built, with tests; each run's split is in the design notes, Offset split of the loop). Bench ``pump_zero`` with row pump_zero_sigma over eight seeds at the calibration trim (built). The sigma reads 4.21 ps, and the best of three recorded attempts 3.48 ps, so the row is pending (design notes, Zero-crossing sigma by device group). skew_p300_mismatch stays pending.
+   * - R21
+     - The line term at ss_cold is -14.2 ps at +300 ps against its 7 ps share, and about half of it is step error (-7.1 ps with gear integration).
+     - moderate
+     - R23's step control, then the ss_cold parts of the line's matching and timing work (D(none) within 2.6 ns, the mapping window deck).
+     - Open. No converged step control fits two-core CI (R23), so CI's line term at ss_cold keeps its step error, and ``make loop-converged`` gives the converged figures. The ss_cold parts of the line are not built yet (signoff/pending, review_r6_deck and the line's rows).
+   * - R22
+     - CI took 103.2 minutes on two cores, against the 120 minutes at which it stops, before the model, the drawn line, the calibration bench and the flow.
+     - fatal
+     - Take every lever that moves no figure by more than 1 ps (0.1 ps for ring periods), measured side by side, and budget each bench still to come (Emetra architecture, Budgets).
+     - Met. The ``.ci/run`` of commit a10b9f8 on a clean clone with an empty HOME took 71.1 minutes and 141.8 CPU minutes under ``taskset -c 0,1`` with nothing else running, and 31.3 minutes and 161.6 CPU minutes on 8 cores, with the same figures. The five mismatch seeds of the zero crossing now run on a short deck, and every other lever that was measured moved a figure past its allowance (design notes, Loop step control and CPU time, with each bench's CPU minutes a run). A loop run still takes 12.1 to 16.7 CPU minutes against the 12 of the budget, listed in signoff/pending.
+   * - R23
+     - CI's loop transient (trapezoidal, reltol 1e-3) reads +300 ps 7.9 ps below the converged 302.06 ps at tt, and 7.3 ps below at ss_cold, against the budget's 2 ps.
+     - serious
+     - The cheapest step control within 2 ps of the converged reading, as far as two-core CI allows, a make target with the converged figures, and the step error of CI's figures in the README.
+     - The table of settings at tt and ss_cold is in the design notes (Loop step control). None within 2 ps fits two-core CI, so CI keeps trapezoidal integration at reltol 1e-3, with looser vntol and abstol, and the README states the step error beside the figures of ``make loop-converged`` (gear, reltol 1e-3). Open, listed in signoff/pending.
+   * - R24
+     - pump_headroom ran at ss_cold only (116.0 mV), while pump_match gives 67.8 mV at tt and 53.4 mV at ff_hot against 100 mV.
+     - serious
+     - Hold the row at every corner, with units and rails set for all three.
+     - pump_headroom now runs at every corner. Three recorded attempts met the margin at every corner but broke the transfer's slope match at ss_cold or its -40 C crossing, so the row is pending with the figures of the CI run (design notes, Headroom at every corner).

@@ -93,6 +93,21 @@ def sign_changes(leads, changes):
     return zeros
 
 
+def sorted_sweep(leads_ps, changes_mv, least):
+    """Leads and changes of a sweep as arrays, sorted by lead, after checking them."""
+    leads = np.asarray(leads_ps, dtype=float)
+    changes = np.asarray(changes_mv, dtype=float)
+    if leads.shape != changes.shape or leads.ndim != 1 or leads.size < least:
+        raise MeasureError(f"the sweep needs matching leads and changes, {least} or more")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(changes))):
+        raise MeasureError("the sweep holds values that are not finite")
+    order = np.argsort(leads)
+    leads, changes = leads[order], changes[order]
+    if np.any(np.diff(leads) <= 0):
+        raise MeasureError("two cycles of the sweep have the same lead")
+    return leads, changes
+
+
 def zero_crossing(leads_ps, changes_mv, reach=2.0):
     """Lead at which the change of V_int crosses zero, read as transfer_figures reads it.
 
@@ -100,16 +115,7 @@ def zero_crossing(leads_ps, changes_mv, reach=2.0):
     from a line fitted to all points, at most reach times the largest lead
     taken. Returns the crossing in ps and whether it was extrapolated.
     """
-    leads = np.asarray(leads_ps, dtype=float)
-    changes = np.asarray(changes_mv, dtype=float)
-    if leads.shape != changes.shape or leads.ndim != 1 or leads.size < 3:
-        raise MeasureError("the crossing needs matching leads and changes, three or more")
-    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(changes))):
-        raise MeasureError("the leads or changes hold values that are not finite")
-    order = np.argsort(leads)
-    leads, changes = leads[order], changes[order]
-    if np.any(np.diff(leads) <= 0):
-        raise MeasureError("two cycles have the same lead")
+    leads, changes = sorted_sweep(leads_ps, changes_mv, 3)
 
     # Fit a line to check the direction and to extrapolate
     slope, intercept = np.polyfit(leads, changes, 1)
@@ -133,16 +139,7 @@ def transfer_figures(leads_ps, changes_mv, side_ps=50.0):
     Each side's slope is a least-squares fit over leads of at least side_ps,
     and the mismatch is their difference over their mean, in %.
     """
-    leads = np.asarray(leads_ps, dtype=float)
-    changes = np.asarray(changes_mv, dtype=float)
-    if leads.shape != changes.shape or leads.size < 4:
-        raise MeasureError("the sweep needs matching leads and changes, four or more")
-    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(changes))):
-        raise MeasureError("the sweep holds values that are not finite")
-    order = np.argsort(leads)
-    leads, changes = leads[order], changes[order]
-    if np.any(np.diff(leads) <= 0):
-        raise MeasureError("two cycles of the sweep have the same lead")
+    leads, changes = sorted_sweep(leads_ps, changes_mv, 4)
 
     # Find each sign change
     zeros = sign_changes(leads, changes)

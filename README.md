@@ -33,7 +33,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 6 signoff/emetra.toml` in the `.ci/run` of commit d6f5f8c on a clean clone (8 cores, at most six runs at a time). That run took 33.5 minutes and 190 CPU minutes in all (the `times` line at the end of `.ci/run`), with 33 minutes in its spec step. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 2 signoff/emetra.toml` in the `.ci/run` of commit a10b9f8 on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine). That run took 71.1 minutes and 141.8 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`), and it ended SIGNOFF OPEN with 27 of 45 spec items passed. The `.ci/run` of the same commit on 8 cores (at most six runs at a time) took 31.3 minutes and 161.6 CPU minutes, with the same figures in every row. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,21 +43,22 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | met |
 | Power while converting | at most 3 mW | 2.18 mW | | | met |
-| CPU time of one loop run | 12 min (budget) | 17.8 and 16.2 min (seeds 17.0 and 16.3 min) | 22.4 and 22.0 min | 17.1 and 16.0 min | not met, pending |
-| CPU time of the whole CI run | under 200 min (budget) | 190 min | | | met |
-| Wall time of the whole CI run | under 45 min (budget) | 33.5 min | | | met |
+| CPU time of one loop run, +300 and -300 ps | 12 min (budget) | 13.3 and 12.1 min (seeds 13.5 and 13.9 min) | 16.7 and 16.6 min | 12.6 and 12.7 min | not met, pending |
+| Wall time of `.ci/run` on two cores | at most 85 min | 71.1 min (141.8 CPU min) | | | met |
+| Wall time of `.ci/run` on 8 cores | under 45 min (budget) | 31.3 min (161.6 CPU min) | | | met |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
 | Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.7 deg | 115.9 deg | 96.3 deg | met |
 | Phase margin in reset, OTA as a follower | at least 55 deg | 56.4 deg | 87.3 deg | 55.8 deg | met |
 | Pump transfer zero crossing, worst of trims 1, 4 and 7 | within 3 ps | 2.47 ps | 3.98 ps (trim 1) | 2.76 ps | not met at ss_cold, pending |
 | Same at -40 C and 125 C (tt) | within 3 ps | 2.94 ps and 5.17 ps (trim 1) | | | not met at 125 C, pending |
-| Pump transfer zero crossing, five mismatch seeds | within 8 ps | 0.3 to 5.5 ps, and 9.9 ps on seed 5 | | | not met on seed 5, pending |
+| Pump transfer zero crossing, five mismatch seeds, from the short deck `pump_zero_trims` | within 8 ps | 0.3 to 5.5 ps, and 9.3 ps on seed 5 | | | not met on seed 5, pending |
+| Sigma of the zero crossing over eight seeds, calibration trim (`pump_zero`) | at most 2.5 ps | 4.21 ps | | | not met, pending |
 | Pump transfer slope match, worst trim | at most 2 % | 0.55 % | 1.62 % | 0.85 % | met |
 | Same at -40 and 125 C (tt) | at most 2 % | 1.58 and 0.62 % | | | met |
 | Pump transfer wrong-way steps, all three trims | 0 | 0 | 0 | 0 | met |
 | Same at -40 and 125 C (tt) | 0 | 0 and 0 | | | met |
 | Pump I_up against I_dn at V(out) = VCM, trims 0, 4 and 7 | at most 0.5 % | 0.88 % | 1.14 % | 0.62 % | not met, pending |
-| Pump headroom, out at VCM +/- 150 mV | at least 100 mV | | 116.0 mV | | met |
+| Pump headroom, out at VCM +/- 150 mV | at least 100 mV | 67.8 mV | 116.0 mV | 53.4 mV | not met at tt and ff_hot, pending |
 | Bias matching loop phase margin, pump at trim 0 and 7 | at least 55 deg | 70.8 deg | 69.3 deg | 75.8 deg | met |
 | Dummy-node follower phase margin | at least 55 deg | 75.2 deg | 80.1 deg | 70.0 deg | met |
 | Dummy-node follower offset | at most 0.5 mV | 0.17 mV | 0.06 mV | 0.25 mV | met |
@@ -65,6 +66,23 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | met |
 | Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | met |
 | Model against transistors at +300 ps | 10 ps | | | | model not built, pending |
+
+### Step error of the loop figures
+
+CI runs the loop transient with trapezoidal integration at reltol 1e-3, because no step control that reads within 2 ps of the converged reading fits CI on two cores (design notes, Loop step control). `make loop-converged` runs the same eight loop runs with gear integration at reltol 1e-3, whose reading at tt agrees to the code with trapezoidal integration at reltol 2.5e-4. The table gives both readings of each run from the schematic, CI's from the two-core `.ci/run` of commit a10b9f8 and the converged ones from `make loop-converged` on the tree of commit 5f94509, whose cells and loop bench are those of a10b9f8. CI's step error is the difference, at most 7.9 ps, where the budget allows 2 ps.
+
+| Run | CI reading | Converged reading | Step error of CI |
+|---|---|---|---|
+| +300 ps, tt | 294.15 ps | 302.06 ps | -7.91 ps |
+| -300 ps, tt | -300.48 ps | -298.90 ps | -1.58 ps |
+| +300 ps, ss_cold | 290.85 ps | 298.18 ps | -7.33 ps |
+| -300 ps, ss_cold | -307.96 ps | -305.51 ps | -2.44 ps |
+| +300 ps, ff_hot | 304.01 ps | 304.01 ps | 0 |
+| -300 ps, ff_hot | -296.91 ps | -296.91 ps | 0 |
+| +300 ps, tt, mismatch seed 1 | 334.41 ps | 339.12 ps | -4.71 ps |
+| +300 ps, tt, mismatch seed 2 | 286.55 ps | 284.94 ps | +1.61 ps |
+
+At the converged setting the skew errors are 2.06, 1.82 and 4.01 ps at +300 ps and 1.10, 5.51 and 3.09 ps at -300 ps (tt, ss_cold, ff_hot), and the mismatch seeds read 39.1 and 15.1 ps off. Each run's split into line term and mean lead is in the design notes (Offset split of the loop).
 
 ## Running it
 
@@ -75,6 +93,12 @@ Run the loop on transistors at typical and print the skew it reads:
     make loop
 
 Besides the figures, the loop bench writes `cycles.txt` into its run folder, with a row for each clk_a cycle after ring mode: t(B_d) - t(A_d) at the PFD, V_int just before the strobe and the code. Its progress lines give the CPU seconds of the ring, calibration and loop steps.
+
+Run CI's eight loop runs (+300 ps and -300 ps at each corner, and the two mismatch seeds at +300 ps) with gear integration at reltol 1e-3, the converged step control, outside CI:
+
+    make loop-converged
+
+It writes the runs into `build/converged` and what `signoff sim` printed into `build/converged.txt`. It takes about 175 CPU minutes, and it ends with an error while skew_p300_mismatch misses.
 
 Run the tests (the measurement code's own tests, then `signoff run` on every configuration in `signoff/`):
 
