@@ -41,7 +41,7 @@ def write_table(path, zero_ps, settle_mv=(3.4, 0.7, 1.1, 1.2, -0.4, 0.3)):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
-def write_run(folder, zeros, log="pump_zero_run.log"):
+def write_run(folder, zeros, log="pump_zero_run.txt"):
     """The deck's log and a table for each trim, {trim: zero_ps}."""
     shutil.copy(CASES / log, folder / "run.log")
     for trim, zero_ps in zeros.items():
@@ -83,7 +83,7 @@ def test_calibration_trim_known_answer(tmp_path, zero_ps):
 ])
 def test_three_trims_pick_the_worst(tmp_path, zeros, worst):
     print(f"checking trims {zeros}")
-    write_run(tmp_path, zeros, log="pump_zero_trims_run.log")
+    write_run(tmp_path, zeros, log="pump_zero_trims_run.txt")
     result = run_script(tmp_path, "--trims", "1,4,7")
     print(result.stderr)
     assert result.returncode == 0
