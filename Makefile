@@ -11,7 +11,7 @@ all: build
 # Build the logic
 build: rtl
 
-rtl: build/rtl/cal_ring_tb.vvp build/rtl/emetra_loop_cosim.vvp
+rtl: build/rtl/cal_ring_tb.vvp build/rtl/emetra_loop_cosim.vvp build/rtl/emetra_map_window_cosim.vvp
 	yosys -q -p "read_slang $(RTL) --top emetra_cal; synth -top emetra_cal" -l build/rtl/synth.log
 
 build/rtl/cal_ring_tb.vvp: $(RTL) tb/cal_ring_tb.sv
@@ -21,6 +21,10 @@ build/rtl/cal_ring_tb.vvp: $(RTL) tb/cal_ring_tb.sv
 build/rtl/emetra_loop_cosim.vvp: rtl/emetra_map.sv rtl/emetra_handover.sv tb/emetra_loop_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s emetra_loop_cosim $^
+
+build/rtl/emetra_map_window_cosim.vvp: rtl/emetra_map.sv tb/emetra_map_window_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s emetra_map_window_cosim $^
 
 # Run the tests: measurement code, then every sign-off configuration
 test: unit signoff
