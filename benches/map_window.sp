@@ -3,7 +3,7 @@
 .include $ROOT/cells/emetra_core.sp
 
 * Tighten reltol to 1e-4, because at the default one code's delay scattered by 26 ps from cycle to cycle
-* The looser abstol and vntol keep it within one CPU minute and moved no delay by more than 0.5 ps
+* The looser abstol and vntol saved about a sixth of the CPU time and moved no delay by more than 0.5 ps
 .options klu reltol=1e-4 abstol=1e-9 vntol=1e-4
 
 * Supplies: core, logic buffers, clock tree leaf

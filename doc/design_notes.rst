@@ -304,3 +304,42 @@ CPU time
 
 Mismatch row on the short deck
    The five mismatch seeds of the transfer's zero crossing cost about 17 CPU minutes on ``pump_transfer``. ``pump_zero_trims`` runs the same first eleven cycles at trims 1, 4 and 7, and on the same five seeds it read each seed's worst crossing within 0.64 ps of ``pump_transfer`` (``signoff sim`` of both benches in one run at tt, ``--samples 5 --at temp=27``, schematic, a trial copy of the bench rows with both figures on the tree of commit 319084e). The worst crossings were 0.999, 0.316, 1.396, 5.521 and 9.911 ps on ``pump_transfer`` and 0.998, 0.315, 1.398, 5.521 and 9.272 ps on ``pump_zero_trims``. Every other trim agreed within 0.008 ps. The only larger gap is trim 1 of seed 5, at -9.911 against -9.272 ps, where the crossing lies beyond the short deck's -10 ps lead, so the short deck extrapolates a line through its five leads and ``pump_transfer`` interpolates between its -10 and -15 ps leads. Both benches drew the same devices for each seed, since their first transient solutions agree to 0.01 mV at every node while bias_p differs by 3 to 7 mV from one seed to the next. The row now reads ``pump_zero_trims.zero_offset_worst_ps``, and the ten runs of the five seeds took 1260 CPU s in all. A ``pump_zero_trims`` run takes 41 CPU s at tt against about 200 s for ``pump_transfer`` (``signoff sim signoff/emetra.toml pump_zero_trims --corner tt --samples 2 --at temp=27``, schematic, the same tree with this row). Seed 5 is outside the 8 ps limit on both benches.
+
+Mapping window
+--------------
+
+Mapping window at ss_cold
+   The ``map_window`` deck runs the variable line with its core loads, the quantizer strobed through ``emetra_strobe`` and the mapping of ``rtl/emetra_map.sv`` in d_cosim at 55 % duty, stepping the code 6, 7, 6 with vin 1 mV from tap0, the tap that decides between 6 and 7. The slots are the ss_cold mapping of the loop's calibration in the ``.ci/run`` of commit a10b9f8, where code 6 leaves cells 4 and 7 bypassed. ``taskset -c 4,5 signoff sim signoff/emetra.toml map_window --corner ss_cold --out runs/mw1 -j 1`` on commit 5f4b641 (schematic) gave no extra edge at A_d, a step deviation of 0.034 ps, a window margin of 0.259 ns, D(none) of 2.632 ns and an increment of 312.67 ps from code 6 to 7. The margin misses the 0.3 ns of r15_window_margin by 41 ps.
+
+   The table gives the events of cycle 7, at code 7 and deciding 6, and of cycle 3, at code 6 and deciding 7, in the same run. Times are in ns from the rising edge of clk_a at mid-supply after the clock buffer.
+
+   ===================================  ===============  ===============
+   Event                                Cycle 7, 7 to 6  Cycle 3, 6 to 7
+   ===================================  ===============  ===============
+   A_d falls                            15.832           15.520
+   Strobe rises                         16.013           15.701
+   q0 crosses mid-supply                16.891           16.713
+   Last enable at the line crosses      20.028           19.862
+   Next edge reaches half-cell 0        20.287           20.287
+   Margin                               0.259            0.424
+   ===================================  ===============  ===============
+
+   A_d falls within 10 ps of the architecture's 11 ns + D(none) + 2.19 ns, and the comparator takes 0.88 to 1.01 ns at 1 mV. The 3 ns mapping delay, the bridge's 50 ps edge and the kit buffer bring the enables 3.14 to 3.15 ns after q0. The next edge reaches half-cell 0 0.287 ns after clk_a whatever the code, so the margin falls one for one with the line's falling delay at code 7, and the row needs D(none) at ss_cold near 2.59 ns with the present increments. The same command at ``--corner tt`` gave no extra edge, 0.083 ps, 2.30 ns of margin and D(none) of 1.643 ns, with the ss_cold mapping delay of 3 ns in place of the 1.5 ns of tt.
+
+Time reversal in the mapping's co-simulation
+   With the 3 ns on the enables inside Icarus, a run at ss_cold printed ``Error: time reversal (2.25073e-07->2.250574155e-07) in Icarus Shim VPI!`` four times, at the enables' output 3 ns after the decision to 6, and signoff voided the run. ngspice had stepped to the output Icarus scheduled and then cut the step back. The module in ``tb/emetra_map_window_cosim.sv`` now has no delay and the d_cosim instance delays its outputs by 3 ns, so Icarus holds no future event. None of the fourteen runs since printed the message. The loop bench ignores the same message in its own script, which a deck can't do. A one-hot check (only cell 0 in slot 0) raised the last node of the output list, so en13 is listed first.
+
+Delay scatter at default tolerances
+   At ngspice's default reltol with KLU and a 100 ps ceiling, cycles at the same code read 26 ps apart at ss_cold (4.8281 to 4.8545 ns at code 7), the step deviation read 7.5 to 7.7 ps and the margin 0.19 to 0.21 ns. Gear at the default reltol still scattered by 6 ps, and reltol 2e-4 read a deviation of 0.79 ps in 71 CPU s. These were earlier forms of the deck on the tree of commit e37d922 (``signoff sim`` at ss_cold, schematic, not kept). At reltol 1e-4 a code's cycles agree within 2 ps, and the looser abstol 1e-9 and vntol 1e-4 moved no delay by more than 0.5 ps. The deck runs at these settings.
+
+Divider load on A_d
+   At reltol 1e-4 and in the 2 ps run below, the delay alternates by 0.8 to 1.1 ps from one cycle to the next at a fixed code, because the divider on A_d loads it differently in its two states. The deck compares the first cycle after a step with the settled cycle two later (6 to 7) or with the settled code-6 cycle of the same parity before the step (7 to 6), so the alternation stays out of the figure.
+
+Measured times rounded to 0.1 ps
+   A ``meas ... when`` time of about 100 ns came back with about seven digits, so delays taken as the difference of two such times moved in 0.1 ps steps and one early step deviation read exactly 0.1 ps. Each delay is now one trig and targ measure.
+
+Step ceiling of the mapping window
+   A trial copy of the deck of commit 5f4b641 with ``tran 2p 195n 0 2p`` (``signoff sim`` at ss_cold, schematic, 361 s in the transient) read a step deviation of 0.013 ps, a margin of 0.2591 ns, D(none) of 2.6316 ns and an increment of 312.46 ps against 0.034 ps, 0.2594 ns, 2.6323 ns and 312.67 ps at the deck's 100 ps ceiling. Every cycle's delay agreed within 1.1 ps. Ceilings of 50 and 250 ps read 0.203 and 0.354 ps and took 68.6 and 64.0 s in the transient, side by side on two cores, so the ceiling stays at 100 ps.
+
+CPU time of the mapping window
+   The ss_cold run above took 62.9 CPU s (60.4 s in the transient) with a load average of about 6 on the machine's 8 cores, and the tt run 67.0 s. The deck is at the one-minute budget of a block bench, not clearly within it. It runs nine cycles and one decision before them. The clock starts high so that the comparators track in the operating point, and that first decision, at code 0, gives cycle 0 with no cell enabled.
