@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/emetra_map.sv rtl/emetra_handover.sv rtl/emetra_cal.sv
 
-.PHONY: all build rtl test unit signoff loop loop-converged clean
+.PHONY: all build rtl test unit signoff loop loop-converged crossings clean
 
 all: build
 
@@ -47,6 +47,24 @@ loop-converged:
 	mkdir -p build
 	EMETRA_LOOP_STEP=converged signoff sim -j $(SIGNOFF_JOBS) signoff/emetra.toml loop_p300 loop_m300 \
 		--out build/converged > build/converged.txt 2>&1; status=$$?; cat build/converged.txt; exit $$status
+
+# Run each block's shortest bench at the four crossings, outside CI, nominal devices only
+CROSSINGS := ss_cold:-40 ff_hot_low_supply:125 ss_cold_low_passives:-40 ff_hot_high_passives:125
+CROSSING_BENCHES := line_add ring_div pfd_reset pump_match pump_zero_trims pump_follower ota_loop bias_startup bias_loop quant_decide
+CROSSINGS_JOBS ?= $(SIGNOFF_JOBS)
+
+# Hold each crossing at its own temperature, because the ring_div rows would otherwise sweep -40 and 125 C.
+# A missed row makes signoff sim exit 1, so the table script alone decides whether every run gave its figures.
+crossings:
+	mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+		echo "signoff sim -j $(CROSSINGS_JOBS) benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --samples 0"; \
+		signoff sim -j $(CROSSINGS_JOBS) benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp \
+			--samples 0 --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1; \
+		cat build/crossings/$$corner.txt; \
+	done
+	$(PYTHON) -m emetra.crossings build/crossings > build/crossings/table.txt; status=$$?; cat build/crossings/table.txt; exit $$status
 
 clean:
 	rm -rf build spec

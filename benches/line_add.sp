@@ -20,7 +20,7 @@ ven2 en2_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {v
 ven3 en3_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n 0 22.200n 0 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
 ven4 en4_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n 0 26.700n 0 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
 ven5 en5_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n 0 31.200n 0 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven6 en6_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n 0 35.700n 0 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n {vdd} 88.100n {vdd} 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n 0 149.200n 0 149.250n {vdd})
+ven6 en6_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n 0 35.700n 0 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n {vdd} 88.100n {vdd} 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n 0 185.200n 0 185.250n {vdd})
 ven7 en7_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n 0 40.200n 0 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
 ven8 en8_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n 0 44.700n 0 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
 ven9 en9_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n 0 49.200n 0 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
@@ -58,7 +58,9 @@ xen13p en13 en13_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xen13n en13 en13_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Start and stop the ring twice, cell 6 alone and then all bypassed
-vring ring_src 0 pwl(0.000n {vdd} 101.900n {vdd} 101.950n 0 148.900n 0 148.950n {vdd} 149.900n {vdd} 149.950n 0 196.900n 0 196.950n {vdd})
+* Keep each window 80 ns long, because 19 laps of the one-cell ring take about 73 ns at ss_cold
+* Keep 7 ns between the windows, so the slow line drains before the restart and the bypass ring carries one pulse
+vring ring_src 0 pwl(0.000n {vdd} 101.900n {vdd} 101.950n 0 181.900n 0 181.950n {vdd} 188.900n {vdd} 188.950n 0 268.900n 0 268.950n {vdd})
 xringp ring_en ring_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xringn ring_en ring_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -76,7 +78,7 @@ xstbn stb out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * Wire estimate
 cwire out 0 8f
 
-.tran 4p 197.1n
+.tran 4p 269.1n
 
 .control
 set num_threads=1
@@ -130,8 +132,8 @@ meas tran df19 trig v(clk) val=$&half fall=20 targ v(out) val=$&half fall=20 > /
 * Average 16 ring periods
 meas tran ring6_a when v(out)=$&half rise=3 td=101.900n > /dev/null
 meas tran ring6_b when v(out)=$&half rise=19 td=101.900n > /dev/null
-meas tran ring0_a when v(out)=$&half rise=3 td=149.900n > /dev/null
-meas tran ring0_b when v(out)=$&half rise=19 td=149.900n > /dev/null
+meas tran ring0_a when v(out)=$&half rise=3 td=188.900n > /dev/null
+meas tran ring0_b when v(out)=$&half rise=19 td=188.900n > /dev/null
 
 * Sum the single increments
 let inc_r = 0
