@@ -192,7 +192,21 @@ let ring_inc = ((ring6_b - ring6_a) - (ring0_b - ring0_a)) / 16
 let r2_ring_dev_ps = abs(ring_inc - (dr7 - dr0)) * 1e12
 
 * Report
-print inc_rise_ps inc_fall_ps d_none_ns r1_dev_ps r1_code5_dev_ps r2_ring_dev_ps
+print inc_rise_ps inc_fall_ps d_none_ns r1_dev_ps r1_code5_dev_ps
+
+* Withhold the ring figure when its 16 laps overran a window, so a slower ring fails the run rather than misreads
+let overrun = 0
+if ring6_b > 181.9e-9
+  let overrun = 1
+end
+if ring0_b > 268.9e-9
+  let overrun = 1
+end
+if overrun > 0
+  echo "line_add: the ring's 16 laps overran their window, no r2_ring_dev_ps"
+else
+  print r2_ring_dev_ps
+end
 .endc
 
 .end

@@ -24,6 +24,9 @@ Ring pulse lost after a few laps
 Coarse time step misread delays
    On a 60-inverter chain at typical, ngspice read 2.624 ns with a 2 ps step ceiling, 2.633 ns at 10 ps and 2.968 ns at 50 ps with its default trtol. With ``reltol=1e-4 trtol=1`` and a 500 ps ceiling it read 2.628 ns. The loop bench uses those options for its ring transient. Its loop transient runs at ngspice's default tolerances with KLU (see CPU time below).
 
+Ring windows of the line bench at ss_cold
+   ``line_add`` read r2_ring_dev_ps as 1075.8 ps at ss_cold (``signoff sim`` of line_add at ss_cold on the tree of commit e37d922, schematic). The one-cell ring's period there is 3.83 ns, so only 12 rising edges fell in the 47 ns window, and the 19th edge that closes the 16 laps was read in the next window. The 1.05 ns between the windows was also shorter than the line's 2.63 ns, so an edge was still in the line at the restart and the all-bypassed ring carried two pulses, with periods of 2.07 and 1.59 ns in turn (ngspice on a copy of that run, writing v(out)). Each window is now 80 ns long and the windows are 7 ns apart, and a run whose 16 laps overrun a window prints no r2_ring_dev_ps, so a slower ring fails the run rather than misreads. With the bench of commit 74bc16b, r2_ring_dev_ps reads 1.93 ps at ss_cold, 0.306 ps at tt against 0.319 ps before and 0.251 ps at ff_hot against 0.245 ps, and no other figure of the bench moved at tt or ff_hot (``signoff sim benches/crossings.toml line_add`` at each corner, schematic, with the deck of commit e37d922 as the case before). The transient grows from 197 to 269 ns, and a run at ff_hot took 109.7 CPU s against 77.6 s (``/usr/bin/time`` of ``signoff sim``, two runs on the machine).
+
 Integrator path
 ---------------
 
@@ -158,6 +161,11 @@ Zero-crossing sigma by device group
    ``signoff sim signoff/emetra.toml pump_zero --corner tt`` over eight seeds gave 4.21 ps on commit e7a9a5e and 4.26 ps on a trial copy of it with the first headroom change. Gate offsets of one Pelgrom sigma, one device or group at a time, in the same deck at nominal (ngspice on a copy of its run, crossing +0.89 ps) moved the crossing by -1.69 ps for the nfet replica unit in ``bias_match`` and -1.57 ps for the pfet one. The UP flop's clocked pull-down (xn3) moved it by -1.27 ps, its output inverter's nfet by -0.81 ps and its state buffer by 0.46 to 0.68 ps, and each steering device by 0.63 to 0.74 ps. The enabled source and sink units together moved it by 0.63 and 0.69 ps, the nfet rail's replica diode by -0.98 ps, and each pair driver by at most 0.72 ps. The bench's input buffers, the OTA, the follower, the reset AND and the poly resistors each moved it by less than 0.35 ps. With the DN flop and the off-side drivers taken as mirrors of those measured, the root sum is about 4.6 ps. One ngspice draw's threshold offsets, put back as gate sources group by group, added up to within 0.2 ps of that draw's own crossing (-0.69 ps), so the terms add linearly. Outside signoff the same seed draws other values, so the draws of the eight rows' seeds were not split this way.
 
    Three attempts grew these devices in trial copies of the tree of commit e7a9a5e (not kept), each read with the command above. Attempt 1 made each bias_match replica four units in parallel with their cascodes four times as wide, and every device and the state capacitor of the phase detector four times as wide. The replica terms fell to -0.67 and -0.61 ps and the xn3 term to -0.52 ps, but the sigma read 4.38 ps and the nominal crossing moved to +4.11 ps. Attempt 2 kept the four-unit replicas and grew only the flop's precharge pfet from W 0.42 L 0.15 to W 0.84 L 0.3, and read 4.64 ps. Attempt 3 took attempt 1 with the pump's first inverters four times and its second stages twice as wide, and read 3.48 ps. Its nominal crossing is +0.66 ps against +1.50 ps on commit e7a9a5e (the same command with ``--samples 0``), but its transfer at the corners, the reset pulse and the bias loop were not run. The added devices redraw every seed after them, so eight seeds judge each design on new draws. The random term is spread over the bias replicas, both flops, the steering pairs and the drivers, and no single group carries it.
+
+Pump at the crossings
+   At ff, 1.62 V, 125 C and low passives (crossing 2 of ``make crossings`` on the tree of commit 74bc16b, schematic), ``pump_match`` keeps -46.9 mV of saturation margin, because the pfet steering device with out at VCM + 150 mV leaves saturation. A copy of that run with each term printed (ngspice) gave 0.459 V from vdd to sp, of which the unit's vdsat takes 0.277 V, and 0.201 V from sp to out against the pair's vdsat of 0.244 V. The two vdsats take 0.52 V of the 0.66 V between vdd and out, so no split of the rail gives both devices 100 mV at that supply, and only units and pairs of lower vdsat can. With low passives at ss, 1.62 V and -40 C (crossing 3) the pfet units keep 59.0 mV, because the rail resistor's drop shrinks with them, and with high passives at ff, 1.98 V and 125 C (crossing 4) the pfet pair keeps 89.4 mV. These are the limits that the attempts under Headroom at every corner met.
+
+   The short deck's zero crossing reads 2.80, 2.35 and 1.83 ps at trims 1, 4 and 7 at ff_hot (``signoff sim benches/crossings.toml pump_match pump_zero_trims --corner ff_hot --samples 0`` on the same tree, schematic) and 7.50, 6.70 and 5.96 ps at crossing 4. Copies of the crossing 4 run with one kind of passive put back to low (ngspice, then ``benches/pump_zero.py --trims 1,4,7``) read 3.83, 4.04 and 3.71 ps with high resistors alone and 4.20, 3.25 and 2.67 ps with high capacitors alone, so the two together move it more than their sum. The offset grows by about as much at trim 7 as at trim 1, so it is a timing term rather than a fixed charge over the pump current, which falls from 197.5 to 142.8 uA at trim 4. At crossing 2 it reads 4.44 ps at trim 1. Both crossings stand on the pending list beside the hot crossing at tt (pump_zero_crossing_temp), whose recorded attempts they share.
 
 Quantizer and phase detector
 ----------------------------
