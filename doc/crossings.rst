@@ -40,7 +40,7 @@ The CI corners pair slow transistors with cold, high passives and low supply, an
 Results
 -------
 
-Every figure below is from the schematic, run by ``make crossings CROSSINGS_JOBS=2`` under ``taskset -c 6,7`` on the tree of commit 74bc16b. The four crossings took 8.6 minutes on two cores. The last column is signoff's verdict on each row of the bench at that crossing, except for ``pump_zero_trims``, whose figure is set against the 3 ps of pump_zero_crossing by hand because that row reads ``pump_transfer``.
+Every figure below is from the schematic, run by ``make crossings CROSSINGS_JOBS=2`` under ``taskset -c 6,7`` on the tree of commit 74bc16b, in 8.6 minutes. The same command on the tree of commit f905304, whose line bench withholds an overrun ring figure, gave every figure again in 9.9 minutes. The last column is signoff's verdict on each row of the bench at that crossing, except for ``pump_zero_trims``, whose figure is set against the 3 ps of pump_zero_crossing by hand because that row reads ``pump_transfer``.
 
 .. list-table::
    :header-rows: 1

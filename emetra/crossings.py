@@ -31,10 +31,6 @@ PAIR = re.compile(r"^(\w+)=(\S+)$")
 ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (.*?) at \w+")
 
 
-class CrossingError(Exception):
-    """A crossing's output that lacks a figure or a run."""
-
-
 def read_output(text):
     """Figures and row verdicts that one signoff sim run printed.
 
