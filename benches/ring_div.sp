@@ -63,7 +63,8 @@ meas tran div_last when v(div_a)=$&half rise=4 td=34n > /dev/null
 * Report
 let freq_mhz = 3 / (div_last - div_first) / 1e6
 let ring_period_ratio = (ring_b - ring_a) / 16 / (open_line + open_return)
-print freq_mhz ring_period_ratio
+let one_cell_period_ns = (ring_b - ring_a) / 16 * 1e9
+print freq_mhz ring_period_ratio one_cell_period_ns
 .endc
 
 .end

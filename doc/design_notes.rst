@@ -27,6 +27,24 @@ Coarse time step misread delays
 Ring windows of the line bench at ss_cold
    ``line_add`` read r2_ring_dev_ps as 1075.8 ps at ss_cold (``signoff sim`` of line_add at ss_cold on the tree of commit e37d922, schematic). The one-cell ring's period there is 3.83 ns, so only 12 rising edges fell in the 47 ns window, and the 19th edge that closes the 16 laps was read in the next window. The 1.05 ns between the windows was also shorter than the line's 2.63 ns, so an edge was still in the line at the restart and the all-bypassed ring carried two pulses, with periods of 2.07 and 1.59 ns in turn (ngspice on a copy of that run, writing v(out)). Each window is now 80 ns long and the windows are 7 ns apart, and a run whose 16 laps overrun a window prints no r2_ring_dev_ps, so a slower ring fails the run rather than misreads. With the bench of commit 74bc16b, r2_ring_dev_ps reads 1.93 ps at ss_cold, 0.306 ps at tt against 0.319 ps before and 0.251 ps at ff_hot against 0.245 ps, and no other figure of the bench moved at tt or ff_hot (``signoff sim benches/crossings.toml line_add`` at each corner, schematic, with the deck of commit e37d922 as the case before). The transient grows from 197 to 269 ns, and a run at ff_hot took 109.7 CPU s against 77.6 s (``/usr/bin/time`` of ``signoff sim``, two runs on the machine).
 
+Half-cell bench with systematic spread
+   The first ``halfcell_sigma`` timed the 28 half-cells of two whole lines. Without mismatch it read a sigma of 1.5 % and a bypass stage of 2.9 ps at tt, because cell 0 takes its edge from the ring mux and every cell's edge depends on its neighbour's state. Each half-cell under test now sits in its own chain between two bypassed half-cells, with its own enable buffer, and reads zero spread without mismatch. The increment is taken through the next cell, so it holds the next cell's answer to the enabled edge, as a single-cell increment in the line does.
+
+Half-cell sigma of the first cut
+   ``signoff sim signoff/emetra.toml halfcell_sigma --corner tt --samples 2`` on the first cut (tree of commit e37d922, schematic) read sigma_h 3.19 and 3.65 % and a bypass stage of 2.00 and 2.64 ps, against 1.2 % and 0.6 ps. The kit multiplies an nfet's threshold mismatch by factors that grow at short and narrow devices (2.2 times at W 1.12, L 0.15), and the first cut was built of such devices. A trial with a 10 mV gate offset on one device at a time (a trial copy, not kept) put the bypass stage on the input buffer (0.8 to 1.1 ps per 10 mV) and the bypass TG's nfet (0.2 to 0.4 ps), and the increment on b and c (0.4 to 0.7 ps) and both TGs (0.2 to 0.3 ps). The input buffer, the TGs and the ring mux's stages are now seven times the first cut's width. b and c have L 0.21 and 0.205.
+
+Enable kicked by the gate pair
+   With the TGs eight times wider the increment grew by 10 ps and its sigma stopped falling (1.33 % against 1.05 % at four times), and at ss_cold one edge's increment read 395 ps. The edge through the wide TG gates kicked en_b, which a minimum inverter held, and in the bench all 28 cells kicked one shared enable net at once. Each half-cell now buffers its enable both ways (en_b and en_t) with inverters sized to hold the TG gates, and the bench drives each cell's enable through its own buffer of the kit's buf_1 size.
+
+Rising and falling increments over corners
+   A slow b (small and long) driving a fast c balanced the two increments at tt but not at the corners. Trial sizings read the rising-input increment 10 ps above the falling one at tt and 43 ps above at ss_cold. The replica has four even and three odd cells enabled, so its offset against the variable line at mid-scale is half that difference, 21 ps at ss_cold. The difference stays put over corners only when b and c carry about equal delays, so b is now half of c and c carries a dummy load equal to b. The chain reads +3.4, +9.1 and +4.5 ps at tt, ss_cold and ff_hot (``halfcell_sigma`` at each corner without mismatch), which puts 1.7 to 4.6 ps on the replica.
+
+Drive of c and additivity
+   With c narrower than the input buffer in W/L, r1 read 1.8 to 3.8 ps and the code-5 sum 4.8 to 9.2 ps at tt, because the next cell then saw a slower edge when this cell was enabled. c now has the input buffer's W/L at L 0.205, and line_add reads 0.23 and 0.91 ps. The increment is trimmed with b's length, which leaves c's edge alone.
+
+One-cell ring at ss_cold
+   With the new line the one-cell ring at ss_cold and -40 C took 3.31 ns, against 3.3 ns, with the ring return padded by L 0.3 inverters. L 0.2 brings it to 3.21 ns, and the fastest one-cell ring, at ff_hot and -40 C, divides to 182.3 MHz against 200 MHz. D(none) at ss_cold is 2.09 ns against the first cut's 2.63 ns, with regular TG devices, because the wider cells carry less wire load for their size.
+
 Integrator path
 ---------------
 
