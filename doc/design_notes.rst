@@ -31,19 +31,29 @@ Half-cell bench with systematic spread
    The first ``halfcell_sigma`` timed the 28 half-cells of two whole lines. Without mismatch it read a sigma of 1.5 % and a bypass stage of 2.9 ps at tt, because cell 0 takes its edge from the ring mux and every cell's edge depends on its neighbour's state. Each half-cell under test now sits in its own chain between two bypassed half-cells, with its own enable buffer, and reads zero spread without mismatch. The increment is taken through the next cell, so it holds the next cell's answer to the enabled edge, as a single-cell increment in the line does.
 
 Half-cell sigma of the first cut
-   ``signoff sim signoff/emetra.toml halfcell_sigma --corner tt --samples 2`` on the first cut (tree of commit e37d922, schematic) read sigma_h 3.19 and 3.65 % and a bypass stage of 2.00 and 2.64 ps, against 1.2 % and 0.6 ps. The kit multiplies an nfet's threshold mismatch by factors that grow at short and narrow devices (2.2 times at W 1.12, L 0.15), and the first cut was built of such devices. A trial with a 10 mV gate offset on one device at a time (a trial copy, not kept) put the bypass stage on the input buffer (0.8 to 1.1 ps per 10 mV) and the bypass TG's nfet (0.2 to 0.4 ps), and the increment on b and c (0.4 to 0.7 ps) and both TGs (0.2 to 0.3 ps). The input buffer, the TGs and the ring mux's stages are now seven times the first cut's width. b and c have L 0.21 and 0.205.
+   ``signoff sim signoff/emetra.toml halfcell_sigma --corner tt --samples 2`` on the first cut (tree of commit e37d922, schematic) read sigma_h 3.19 and 3.65 % and a bypass stage of 2.00 and 2.64 ps, against 1.2 % and 0.6 ps. The kit multiplies an nfet's threshold mismatch by factors that grow at short and narrow devices (2.2 times at W 1.12, L 0.15), and the first cut was built of such devices. A trial with a 10 mV gate offset on one device at a time (a trial copy, not kept) put the bypass stage on the input buffer (0.8 to 1.1 ps per 10 mV) and the bypass TG's nfet (0.2 to 0.4 ps), and the increment on b and c (0.4 to 0.7 ps) and both TGs (0.2 to 0.3 ps). In the resized line of commit d299f6f the input buffer, the TGs and the ring mux's stages are seven times the first cut's width, and b and c have L 0.21 and 0.205 (the tree keeps the first cut, see Resized line in the loop).
 
 Enable kicked by the gate pair
-   With the TGs eight times wider the increment grew by 10 ps and its sigma stopped falling (1.33 % against 1.05 % at four times), and at ss_cold one edge's increment read 395 ps. The edge through the wide TG gates kicked en_b, which a minimum inverter held, and in the bench all 28 cells kicked one shared enable net at once. Each half-cell now buffers its enable both ways (en_b and en_t) with inverters sized to hold the TG gates, and the bench drives each cell's enable through its own buffer of the kit's buf_1 size.
+   With the TGs eight times wider the increment grew by 10 ps and its sigma stopped falling (1.33 % against 1.05 % at four times), and at ss_cold one edge's increment read 395 ps. The edge through the wide TG gates kicked en_b, which a minimum inverter held, and in the bench all 28 cells kicked one shared enable net at once. Each half-cell of the resized line buffers its enable both ways (en_b and en_t) with inverters sized to hold the TG gates, and the bench drives each cell's enable through its own buffer of the kit's buf_1 size.
 
 Rising and falling increments over corners
-   A slow b (small and long) driving a fast c balanced the two increments at tt but not at the corners. Trial sizings read the rising-input increment 10 ps above the falling one at tt and 43 ps above at ss_cold. The replica has four even and three odd cells enabled, so its offset against the variable line at mid-scale is half that difference, 21 ps at ss_cold. The difference stays put over corners only when b and c carry about equal delays, so b is now half of c and c carries a dummy load equal to b. The chain reads +3.4, +9.1 and +4.5 ps at tt, ss_cold and ff_hot (``halfcell_sigma`` at each corner without mismatch), which puts 1.7 to 4.6 ps on the replica.
+   A slow b (small and long) driving a fast c balanced the two increments at tt but not at the corners. Trial sizings read the rising-input increment 10 ps above the falling one at tt and 43 ps above at ss_cold. The replica has four even and three odd cells enabled, so its offset against the variable line at mid-scale is half that difference, 21 ps at ss_cold. The difference stays put over corners only when b and c carry about equal delays, so in the resized line b is half of c and c carries a dummy load equal to b. The chain reads +3.4, +9.1 and +4.5 ps at tt, ss_cold and ff_hot (``halfcell_sigma`` at each corner without mismatch), which puts 1.7 to 4.6 ps on the replica.
 
 Drive of c and additivity
-   With c narrower than the input buffer in W/L, r1 read 1.8 to 3.8 ps and the code-5 sum 4.8 to 9.2 ps at tt, because the next cell then saw a slower edge when this cell was enabled. c now has the input buffer's W/L at L 0.205, and line_add reads 0.23 and 0.91 ps. The increment is trimmed with b's length, which leaves c's edge alone.
+   With c narrower than the input buffer in W/L, r1 read 1.8 to 3.8 ps and the code-5 sum 4.8 to 9.2 ps at tt, because the next cell then saw a slower edge when this cell was enabled. In the resized line c has the input buffer's W/L at L 0.205, and line_add read 0.23 and 0.91 ps (``signoff sim`` at tt on the tree of commit d299f6f). The increment is trimmed with b's length, which leaves c's edge alone.
 
 One-cell ring at ss_cold
-   With the new line the one-cell ring at ss_cold and -40 C took 3.31 ns, against 3.3 ns, with the ring return padded by L 0.3 inverters. L 0.2 brings it to 3.21 ns, and the fastest one-cell ring, at ff_hot and -40 C, divides to 182.3 MHz against 200 MHz. D(none) at ss_cold is 2.09 ns against the first cut's 2.63 ns, with regular TG devices, because the wider cells carry less wire load for their size.
+   With the resized line the one-cell ring at ss_cold and -40 C took 3.31 ns, against 3.3 ns, with the ring return padded by L 0.3 inverters. L 0.2 brought it to 3.21 ns, and the fastest one-cell ring, at ff_hot and -40 C, divides to 182.3 MHz against 200 MHz. D(none) at ss_cold is 2.09 ns against the first cut's 2.63 ns, with regular TG devices, because the wider cells carry less wire load for their size.
+
+Resized line in the loop
+   The resized line of commit d299f6f (the notes from Half-cell sigma of the first cut to One-cell ring at ss_cold) met its block rows (sigma_h 0.73 and 0.88 % and a bypass stage of 0.48 and 0.46 ps on the two seeds of ``halfcell_sigma``, r1 0.23 ps and the code-5 sum 0.91 ps in ``line_add``, ``signoff sim`` at tt on the tree of commit d299f6f, schematic), and in the loop at tt it read +300 ps 2.70 ps off (line term +3.70 ps, mean lead +1.00 ps) and the two mismatch seeds 1.69 and 10.61 ps off, against the first cut's 34.4 and 13.5 ps (``signoff sim signoff/emetra.toml loop_p300 --corner tt`` on the tree of commit d299f6f, schematic, CI's step control, nine to ten runs sharing 8 cores). Two of its figures stop it from landing:
+
+   - Power at tt read 3.16 mW (3.12 and 3.21 mW on the seeds) against the 3 mW limit and the first cut's 2.18 mW. Every half-cell's delay pair switches on both clock edges whether the cell is enabled or bypassed, so the lines' power grew with their device area.
+   - A loop run took 50.2 to 51.0 CPU minutes, with 127,818 accepted and 54,070 rejected points in the loop transient against the first cut's 64,383 and 22,883, and 255.7 CPU s in the ring step against 116 s (first cut's figures from CPU time below). Eight such runs do not fit the 200 CPU minutes of a two-core ``.ci/run`` of 100 minutes.
+
+   The cause of the time is ngspice's truncation-error tolerance of a charge, which is reltol times the larger of the charge and chgtol (1e-14 C). The first cut's device charges sat below chgtol, so its edges were timed to a looser relative tolerance; the resized devices' charges lie above it. On a trial deck of two lines (7 of 14 half-cells enabled against all bypassed, a 50 MHz clock through a kit inverter, 200 ns at trtol 1 as in the loop; a trial copy, not kept), the sum of the 7 increments read 1.4 and 0.8 ps (rising and falling) from a run at reltol 1e-4 and chgtol 1e-15 with the resized line, and 12.1 and 7.6 ps with the first cut. With one line, the resized line took 6,136 accepted points against the first cut's 2,800 at trtol 1, and 2,636 against 1,090 at ngspice's default trtol, where the first cut took 2,702 once chgtol was 1e-15. Looser tolerances on the two-line deck: chgtol 3e-14 took 4,689 points against 6,939 and read within 1.8 ps, chgtol 5e-14 3,778 points within 3.4 ps, reltol 2e-3 5,208 points within 2.8 ps. The ring transient can't take them: chgtol 5e-14 moved its 15 periods by 0.36 to 0.45 ps and chgtol 1e-13 by 0.59 to 1.15 ps at tt, against the 0.1 ps allowed. In the loop at tt (``signoff sim`` of loop_p300 on trial copies of the tree of commit d299f6f, three to nine runs sharing 8 cores), ``set xtrtol=7`` read +300 ps as 269.42 ps in 17.9 CPU minutes, its mean lead moving from +1.00 to +24.84 ps, and chgtol 1e-13 with reltol 2e-3 read 275.76 ps in 14.4 minutes, its line term moving from +3.70 to -20.99 ps, against 302.70 ps at CI's step control. Neither is used.
+
+   The line in the tree is therefore the first cut again, with its ring return padded at L 0.3, and the rows of the resized line stand on the pending list with the first cut's figures. The next step is a half-cell whose delay pair is held still while the cell is bypassed, which takes the bypassed cells' switching out of both the power and the loop transient's events.
 
 Integrator path
 ---------------

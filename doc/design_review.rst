@@ -19,7 +19,7 @@ First review
      - With a TG bypass and no driver between half-cells, a run of bypassed cells is an RC ladder, so single-cell increments depend on position (45 to 100 ps) and a scattered code-5 mapping is 31 to 148 ps longer than the sum of its increments.
      - fatal
      - A restoring buffer after each half-cell's selection, so no two TGs are in series. D(S) - D(none) equals the sum of single increments within 1 ps.
-     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Built, and both still missed (0.75 and 1.74 ps), so they stand on the pending list. The same rows at the other corners are not run yet.
+     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Met by the resized line of commit d299f6f (0.23 and 0.91 ps, ``signoff sim`` at tt, schematic), where c has the input buffer's W/L so the edge at out does not depend on the cell's state (design notes, Drive of c and additivity). That line took 3.16 mW and four times the first cut's CPU a loop run, so the tree keeps the first cut, which reads 0.73 and 1.78 ps and stands on the pending list (design notes, Resized line in the loop). ``make crossings`` runs the bench at the crossings (doc/crossings.rst).
    * - R2
      - The ring times both edges while the loop uses only the rising one. Rise and fall increments are nearly independent under mismatch, so sorting on their mean gives an inl_ratio of 0.73 against the limit of 0.6.
      - serious
@@ -44,7 +44,7 @@ First review
      - At code 7 on ss_cold a ripple count of ones settles at 18.4 to 20.8 ns, while the next edge reaches half-cell 0 at about 20.3 ns, so a cell can switch with an edge inside it.
      - serious
      - A shallow mapping, the q to en path held to 3 ns at the slow corner by set_max_delay, a clk_a duty cycle of 45 to 55 %, and the mapping's corner delay on the d_cosim outputs.
-     - The loop benches put 1.5, 3 and 1 ns on the mapping outputs at tt, ss_cold and ff_hot. Built. The ss_cold deck stepping the code 6, 7, 6 and the SDC's set_max_delay (with cal_flow) are not built yet and stand on the pending list.
+     - The loop benches put 1.5, 3 and 1 ns on the mapping outputs at tt, ss_cold and ff_hot. Built. Deck ``map_window`` steps the code 6, 7, 6 at ss_cold through the line, the quantizer and the mapping in d_cosim with 3 ns on its outputs, at 55 % duty and 1 mV from tap0: rows r6_extra_edges and r6_step_increment. Built and met on commit d299f6f (no extra edge, 0.007 ps, ``signoff sim`` at ss_cold, schematic), and with the first cut's line restored on that tree (no extra edge, 0.034 ps). The SDC's set_max_delay comes with cal_flow.
    * - R7
      - With FS at 1400 ps and a 5 ps replica offset +700 ps reads 695 ps, at ff_hot +600 ps reads +550 ps, and a stopped clk_b reads +FS/2, all without a warning.
      - serious
@@ -54,7 +54,7 @@ First review
      - The replica is not calibrated and its offset is 3.24 sigma_h, so a 2.5 % sigma fails 30 ps often, while below the count step the sort can't work.
      - serious
      - Both edges of ring_div are counted, halving the step. Rising-edge sigma_h 0.7 to 1.5 % at tt. A zero-offset step as a later mode.
-     - ``emetra_cal`` counts both edges with a window synchronised on each edge, so the two counts split a period. Row ``skew_p300_mismatch`` runs two seeds. The array run printing sigma_h beside the count step comes with the model.
+     - ``emetra_cal`` counts both edges with a window synchronised on each edge, so the two counts split a period. Bench ``halfcell_sigma`` times 28 independent half-cells on two seeds at tt: row halfcell_sigma_h (0.7 to 1.2 %) read 0.73 and 0.88 % with the resized line of commit d299f6f, where the count step is 0.40 ps at tt and 1.01 ps at ss_cold (T squared over 10.24 us for the one-cell rings of 2.01 and 3.21 ns in ``ring_div``), 0.39 and 0.66 % of the increment. The tree keeps the first cut (2.89 and 3.46 %, pending), because the resized line missed power and two-core CI (design notes, Resized line in the loop). Row ``skew_p300_mismatch`` runs two seeds. The model's array run at every corner comes with the model.
    * - R9
      - range_tt and quantization_tt leave FS a window of 1400 to 1433.6 ps, and one count of the all-bypassed window moved FS by 8.2 ps.
      - serious
@@ -122,17 +122,17 @@ After the first landing the loop was simulated as it stood, and a reviewer read 
      - The mismatch budget left out the bypass paths and the follower.
      - serious
      - Three random terms held to a root sum of 6 ps at tt.
-     - Bench ``halfcell_sigma`` not built yet. The follower's sigma row is not built yet.
+     - Bench ``halfcell_sigma`` with rows halfcell_sigma_h (0.7 to 1.2 %) and halfcell_bypass_sigma (0.6 ps) on two seeds at tt. Built. Met by the resized line of commit d299f6f (0.73 and 0.88 %, 0.48 and 0.46 ps, ``signoff sim`` at tt, schematic), with the input buffer, the TGs and the ring mux seven times the first cut's width and each half-cell buffering its enable (design notes, Half-cell sigma of the first cut), which read the mismatch seeds of the loop 1.69 and 10.61 ps off. That line took 3.16 mW against 3 mW and four times the first cut's CPU a loop run, so the tree keeps the first cut (2.89 and 3.46 %, 2.33 and 2.62 ps), and both rows stand on the pending list (design notes, Resized line in the loop). The follower's sigma row is not built yet (signoff/pending, follower_sigma).
    * - R15
      - The ss_cold mapping window does not close at 55 % duty.
      - serious
      - 0.88 D(none) + t_map at most 5.3 ns.
-     - The ss_cold timing deck is not built yet.
+     - Deck ``map_window``, row r15_window_margin (0.3 ns) at ss_cold. Built. Met by the resized line of commit d299f6f with 0.85 ns, D(none) at ss_cold 2.08 ns (``signoff sim`` at ss_cold, schematic). The first cut's line, which the tree keeps (design notes, Resized line in the loop), leaves 0.259 ns with D(none) 2.63 ns, and the row stands on the pending list.
    * - R16
      - The ss_cold count step is two to three times the budgeted one.
      - serious
      - One-cell ring period at ss_cold held to 3.3 ns.
-     - ring_div prints the one-cell period; its ss_cold row is not built yet.
+     - ``ring_div`` prints the one-cell period at -40 and 125 C at every corner, row r16_one_cell_period (3.3 ns). Built. Met by the resized line of commit d299f6f, 3.21 ns at ss_cold and -40 C, with D(none) 2.09 ns there and the fastest ring dividing to 182.3 MHz at ff_hot and -40 C (design notes, One-cell ring at ss_cold). The first cut, which the tree keeps, takes 3.81 ns, and the row stands on the pending list (design notes, Resized line in the loop).
    * - R17
      - Overrange is set inside the range.
      - serious
@@ -142,7 +142,7 @@ After the first landing the loop was simulated as it stood, and a reviewer read 
      - Looser ring-transient tolerances reach FS 14 times.
      - moderate
      - The ring transient keeps reltol 1e-4 and trtol 1 unless its 15 periods stay within 0.1 ps.
-     - The ring transient still runs at reltol 1e-4 and trtol 1. A comparison at reltol 2e-4 and 5e-4 on the tree of commit 66db1b5 moved the 15 periods by 1.1 to 1.7 ps and by 3.7 to 7.2 ps at the three corners, so the tolerance stays (design notes, CPU time). The loop bench added KLU to both transients.
+     - The ring transient still runs at reltol 1e-4 and trtol 1. A comparison at reltol 2e-4 and 5e-4 on the tree of commit 66db1b5 moved the 15 periods by 1.1 to 1.7 ps and by 3.7 to 7.2 ps at the three corners, so the tolerance stays (design notes, CPU time). The loop bench added KLU to both transients. With the resized line of commit d299f6f, chgtol 5e-14 and 1e-13 moved the 15 periods by 0.36 to 1.15 ps at tt, so they are not used (design notes, Resized line in the loop).
    * - R19
      - ota_loop loaded the OTA with about 50 fF of gates, while the quantizer tracks V_int onto seven 50 fF capacitors.
      - serious
