@@ -338,6 +338,8 @@ CPU time
 
    A loop run still misses the architecture's 12 minutes at every corner, and ss_cold by 4.7 minutes, so it stays on the pending list (review_r10_cpu).
 
+   The ``.ci/run`` of commit 6232dba, with the same loop cells as a10b9f8 and the new benches halfcell_sigma and map_window, took 81.5 minutes and 161.0 CPU minutes on two cores under the same conditions, with loop runs of 12.9 to 24.1 CPU minutes (24.1 at ss_cold and +300 ps) and the same loop readings. The loop's CPU time varies between runs of the same deck by up to about a half, so only CPU time measured side by side counts as a lever's effect.
+
 Mismatch row on the short deck
    The five mismatch seeds of the transfer's zero crossing cost about 17 CPU minutes on ``pump_transfer``. ``pump_zero_trims`` runs the same first eleven cycles at trims 1, 4 and 7, and on the same five seeds it read each seed's worst crossing within 0.64 ps of ``pump_transfer`` (``signoff sim`` of both benches in one run at tt, ``--samples 5 --at temp=27``, schematic, a trial copy of the bench rows with both figures on the tree of commit 319084e). The worst crossings were 0.999, 0.316, 1.396, 5.521 and 9.911 ps on ``pump_transfer`` and 0.998, 0.315, 1.398, 5.521 and 9.272 ps on ``pump_zero_trims``. Every other trim agreed within 0.008 ps. The only larger gap is trim 1 of seed 5, at -9.911 against -9.272 ps, where the crossing lies beyond the short deck's -10 ps lead, so the short deck extrapolates a line through its five leads and ``pump_transfer`` interpolates between its -10 and -15 ps leads. Both benches drew the same devices for each seed, since their first transient solutions agree to 0.01 mV at every node while bias_p differs by 3 to 7 mV from one seed to the next. The row now reads ``pump_zero_trims.zero_offset_worst_ps``, and the ten runs of the five seeds took 1260 CPU s in all. A ``pump_zero_trims`` run takes 41 CPU s at tt against about 200 s for ``pump_transfer`` (``signoff sim signoff/emetra.toml pump_zero_trims --corner tt --samples 2 --at temp=27``, schematic, the same tree with this row). Seed 5 is outside the 8 ps limit on both benches.
 

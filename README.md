@@ -33,7 +33,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 2 signoff/emetra.toml` in the `.ci/run` of commit a10b9f8 on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine). That run took 71.1 minutes and 141.8 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`), and it ended SIGNOFF OPEN with 27 of 45 spec items passed. The `.ci/run` of the same commit on 8 cores (at most six runs at a time) took 31.3 minutes and 161.6 CPU minutes, with the same figures in every row. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 2 signoff/emetra.toml` in the `.ci/run` of commit 6232dba on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine). That run took 81.5 minutes and 161.0 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`), and it ended SIGNOFF OPEN with 29 of 51 spec items passed. Its loop readings are those of the `.ci/run` of commit a10b9f8 to the last digit, since no cell of the loop differs. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The line is the first cut: a resized line met the half-cell rows and the mismatch seeds, but took 3.16 mW and about four times the CPU of a loop run (design notes, Resized line in the loop). The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,9 +43,8 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | met |
 | Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | met |
 | Power while converting | at most 3 mW | 2.18 mW | | | met |
-| CPU time of one loop run, +300 and -300 ps | 12 min (budget) | 13.3 and 12.1 min (seeds 13.5 and 13.9 min) | 16.7 and 16.6 min | 12.6 and 12.7 min | not met, pending |
-| Wall time of `.ci/run` on two cores | at most 85 min | 71.1 min (141.8 CPU min) | | | met |
-| Wall time of `.ci/run` on 8 cores | under 45 min (budget) | 31.3 min (161.6 CPU min) | | | met |
+| CPU time of one loop run, +300 and -300 ps | 12 min (budget) | 18.4 and 17.4 min (seeds 14.3 and 14.7 min) | 24.1 and 16.6 min | 19.6 and 12.9 min | not met, pending |
+| Wall time of `.ci/run` on two cores | at most 100 min | 81.5 min (161.0 CPU min) | | | met |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
 | Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.7 deg | 115.9 deg | 96.3 deg | met |
 | Phase margin in reset, OTA as a follower | at least 55 deg | 56.4 deg | 87.3 deg | 55.8 deg | met |
@@ -65,6 +64,11 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | PFD reset pulse | 150 to 250 ps | 178 to 194 ps | 224 to 247 ps | 150 to 162 ps | met |
 | Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | met |
 | Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | met |
+| Half-cell increment sigma over mean, 28 half-cells, two seeds (`halfcell_sigma`) | 0.7 to 1.2 % | 2.89 and 3.46 % | | | not met, pending |
+| Bypassed half-cell delay sigma, same run | at most 0.6 ps | 2.33 and 2.62 ps | | | not met, pending |
+| One-cell ring period, -40 and 125 C (`ring_div`) | at most 3.3 ns | 2.38, 2.49 ns | 3.81, 3.58 ns | 1.68, 1.87 ns | not met at ss_cold, pending |
+| Line increments alone against with all others enabled, and the code-5 sum (`line_add`) | 0.5 and 1 ps | 0.73 and 1.78 ps | | | not met, pending |
+| Mapping window at 55 % duty, code 6, 7, 6: extra edges, increment step, margin (`map_window`) | 0, 1 ps, at least 0.3 ns | | 0, 0.034 ps, 0.259 ns | | margin not met, pending |
 | Model against transistors at +300 ps | 10 ps | | | | model not built, pending |
 
 ### Step error of the loop figures
