@@ -1,15 +1,23 @@
 # Emetra build and test
 
 PYTHON ?= python3
+# KLayout's Python module for the layout script
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/emetra_map.sv rtl/emetra_handover.sv rtl/emetra_cal.sv
 
-.PHONY: all build rtl test unit signoff loop loop-converged crossings clean
+.PHONY: all build rtl layout test unit signoff loop loop-converged crossings clean
 
 all: build
 
-# Build the logic
-build: rtl
+# Build the logic and the drawn line
+build: rtl layout
+
+# Draw the delay line and its half-cell
+layout: build/gds/delay_line.gds
+
+build/gds/delay_line.gds: layout/delay_line.py cells/delay_line_half.sp
+	$(PYTHON_EXE) layout/delay_line.py $@
 
 rtl: build/rtl/cal_ring_tb.vvp build/rtl/emetra_loop_cosim.vvp build/rtl/emetra_map_window_cosim.vvp
 	yosys -q -p "read_slang $(RTL) --top emetra_cal; synth -top emetra_cal" -l build/rtl/synth.log

@@ -41,7 +41,8 @@ xring_in_loadn open_ret_b open_ret 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 * Note that bypass=1 garbled the single-pulse ratio at ff_hot and -40 C, so it stays off
 .options klu
 
-.tran 20p 100n
+* Run to 120 ns, which holds 16 laps after the restart at 34 ns for a one-cell ring of up to about 5.2 ns
+.tran 20p 120n
 
 .control
 set num_threads=1

@@ -259,6 +259,29 @@ The line and its ring
 
 Before the crossings ``line_add`` read r2_ring_dev_ps as 1075.8 ps at ss_cold, because its ring windows were too short for the slow ring (design notes, Ring windows of the line bench at ss_cold). The windows are now 80 ns long with 7 ns between them, which holds 16 laps of a one-cell ring of up to about 3.9 ns, and a run whose laps overrun a window prints no r2_ring_dev_ps. ``ring_div`` times 16 laps between 34 and 100 ns, so its ring_period_ratio fails to measure above about 3.9 ns a lap, against 3.81 ns at ss_cold now (freq_mhz 65.698, a quarter of the ring frequency).
 
+The drawn line at the crossings
+-------------------------------
+
+With the line drawn and extracted, ``line_add`` and ``ring_div`` ran again at the four crossings (``signoff sim benches/crossings.toml line_add ring_div`` at each crossing and its temperature, ``--samples 0``, on a copy of the tree of the drawn line, extracted line). Every measure gave a value, including ring_div's at ss_cold now that its transient runs to 120 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - line_add
+     - ring_div
+   * - ss_cold, -40 C (and crossing 3, which is the same)
+     - inc_rise_ps 153.57, inc_fall_ps 258.07, d_none_ns 3.0714, r1_dev_ps 2.231, r1_code5_dev_ps 5.995, r2_ring_dev_ps 4.4665
+     - freq_mhz 59.788, ring_period_ratio 0.98841, one_cell_period_ns 4.1816
+   * - ff, 1.62 V, 125 C, low passives
+     - inc_rise_ps 104.19, inc_fall_ps 114.15, d_none_ns 1.9861, r1_dev_ps 1.159, r1_code5_dev_ps 3.237, r2_ring_dev_ps 0.5705
+     - freq_mhz 89.413, ring_period_ratio 0.9932, one_cell_period_ns 2.796
+   * - ff, 1.98 V, 125 C, high passives
+     - inc_rise_ps 76.18, inc_fall_ps 75.379, d_none_ns 1.4476, r1_dev_ps 0.651, r1_code5_dev_ps 1.877, r2_ring_dev_ps 0.6115
+     - freq_mhz 122.05, ring_period_ratio 0.99, one_cell_period_ns 2.0485
+
+The divided ring stays under 200 MHz and one pulse travels the ring at every crossing. The rising and falling increments at ss_cold lie 104.5 ps apart, against 78.7 ps on the first cut's schematic, and the one-cell ring takes 4.18 ns there against the 3.3 ns of r16_one_cell_period, which stands on the pending list with its cause. These rows hold at tt alone, so nothing here is a new pending row.
+
 The pump
 --------
 

@@ -55,6 +55,41 @@ Resized line in the loop
 
    The line in the tree is therefore the first cut again, with its ring return padded at L 0.3, and the rows of the resized line stand on the pending list with the first cut's figures. The next step is a half-cell whose delay pair is held still while the cell is bypassed, which takes the bypassed cells' switching out of both the power and the loop transient's events.
 
+Drawn line
+----------
+
+``layout/delay_line.py`` draws the line from the kit's layers with klayout.db (``make layout``), and its half-cell comes from the sizes in ``cells/delay_line_half.sp``. Each failure below was found by ``signoff run signoff/delay_line.toml`` or by the same decks run by hand on a trial GDS: the kit's KLayout deck with its FEOL section switched on, and Magic's ``drc(full)`` style.
+
+KLayout's deck passed a layout that Magic refused
+   The kit's KLayout deck runs with ``FEOL = false`` unless told otherwise, so the first half-cell row passed it with transistors that broke diffusion spacing. Trial runs now switch the FEOL section on, and every layout also goes through Magic's full rules.
+
+Contacts and wires on the first row
+   ``ct.2``: the rail mcons sat at the licons' 0.34 um pitch, 0.17 um apart against 0.19 um; mcons now have their own 0.36 um pitch. ``m2.1``: a met2 wire that ended at the centre of a crossing wire left a 0.05 um notch; every wire now runs half its width past its end points. ``difftap.3``: the gate columns were placed by the first cut's gate centres, which put two diffusions 0.195 um apart; columns are now placed from the devices' own lengths, 0.27 um apart in diffusion.
+
+Row ends
+   The rails' taps and n-well ran to the cell's edge, so the end cells' tap contacts and n+ taps lacked their enclosures (``licon.7``, ``difftap.10``, and in Magic the n-well's 0.18 um around the last p+ diffusion). The top cell now draws 0.5 um of rail, tap and well past each end.
+
+Gate contacts above the PMOS
+   Magic wants 0.235 um from a poly contact to p+ diffusion (licon.9 with psdm.5a), where KLayout's deck checked 0.19 um. The contacts above the PMOS moved up by 0.05 um, and the cell grew from 7.38 to 7.42 um to keep the VDD rail 0.14 um from their landings.
+
+Small landings on met3 and met4
+   A 0.37 um met3 square under a via3 broke met3's minimum area (0.24 um2) and via3's 0.09 um enclosure in one direction. Landings on met3 and met4 are 0.5 um squares.
+
+Gate contacts of the delay pair and the enable inverter
+   After the columns were reordered, the first delay inverter's gate contact and the enable inverter's sat 0.2 um apart in npc (``npc.2``, 0.27 um), and the enable inverter's met2 landing came 0.12 um from its drain's via stack (``m2.2``). The enable gate's contact moved down to 3.0 um and the drain's stack 0.2 um below the en_b track.
+
+Full scale after extraction
+   The first extraction read a full scale of 1782.4 ps at tt in ``line_fs`` against 1308.2 ps on the schematic without its wire estimates (``signoff sim signoff/delay_line.toml line_fs --corner tt``, extracted and ``--schematic``). The half-cell's wires added 1.3 fF on b and 1.8 fF on c, and 1.24 fF of coupling between a and out that loads a in full only when the cell is enabled. The increment is re-centred with the first delay inverter's width, which leaves its length at 0.2 um: 1.41/0.81 um read 1491.5 ps, 1.6/0.92 um 1418.7 ps and 1.7/0.98 um 1390.0 ps on that first layout.
+
+Coupling between a pair's input and output
+   On the first layout, with the columns in the order enable inverter, input buffer, delay pair, gate pairs, ``line_add`` on the extracted line read r1 at 3.11 ps and the code-5 sum at 8.07 ps at tt, against 0.73 and 1.78 ps on the schematic. Each gate pair's two sides were strapped on met1 through the channel, 0.43 um apart, and the bypass pair's input strap a sat between the two output straps, so out coupled 1.24 fF to a and 0.68 fF to c. In a trial on copies of the run, coupling capacitors of that run moved to ground read: all of them, r1 1.24 and code-5 0.35 ps; only those between switching nets of the same cell, 1.37 and 0.83 ps; only those between cells, 2.94 and 7.93 ps; only those to en and en_b, 3.16 and 8.28 ps. The cell now runs input buffer, bypass pair [a | out], delayed pair [out | c], second and first delay inverters (drains on the left) and enable inverter. Each pair takes its input from the inverter beside it through li1 inside the diffusion rows, only the outputs cross the channel, and the line's chain runs on met4. Coupling fell to 0.39 fF (out to a) and 0.21 fF (out to c), and r1 and the code-5 sum read 0.94 and 2.72 ps (``signoff sim`` of line_add at tt on the reordered layout, first delay inverter 1.41/0.81 um). With 1.26/0.73 um the line's full scale is 1426.7 ps at tt (line_fs, extracted).
+
+Full scale of the ring against a single pass
+   With the first delay inverter at 1.26/0.73 um the loop's calibration measured a full scale of 1433.0 ps at tt from the ring, 6.3 ps above line_fs's single pass, which left quantization_tt at 1.5993 ps against 1.6 ps (``signoff sim`` of loop_p300 and loop_m300 at every corner on a trial copy of the tree, extracted line, six runs sharing 8 cores). At 1.29/0.75 um the ring reads 1422.9 ps and line_fs 1413.6 ps at tt, inside the 1415 to 1433 ps aimed at (same runs again).
+
+Loop on the extracted line
+   On the extracted line with the first delay inverter at 1.29/0.75 um the loop read +300 ps 6.50, 4.06 and 6.03 ps off and -300 ps 9.67, 22.84 and 0.03 ps off at tt, ss_cold and ff_hot (``signoff sim`` of loop_p300 and loop_m300 on a trial copy of the tree, extracted line, six runs sharing 8 cores), and power at tt 2.20 mW. The ss_cold run at -300 ps has a line term of -28.98 ps against -14.19 ps for the first cut's schematic at +300 ps; the extracted line's D(none) at ss_cold is 3.07 ns, so the ss_cold mapping window is -0.089 ns (map_window), and its one-cell ring takes 4.18 ns (ring_div). Each run took 25.0 to 33.8 CPU minutes under that load. On 400 ns of the +300 ps loop deck at tt, run side by side under equal load (copies of one run, ngspice alone), the extracted line took 280.9 CPU s, the first cut's schematic 231.2 s and the extracted line without its two dummies 265.4 s, for 60,116, 61,720 and 60,127 iterations: the drawn line costs 21.5 % more a step, of which the dummies are 6 % and the rest its 855 parasitic capacitors. ``ring_div``'s transient now runs to 120 ns so that 16 laps of the slower one-cell ring at ss_cold fit after the restart.
+
 Integrator path
 ---------------
 

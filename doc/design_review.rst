@@ -19,12 +19,12 @@ First review
      - With a TG bypass and no driver between half-cells, a run of bypassed cells is an RC ladder, so single-cell increments depend on position (45 to 100 ps) and a scattered code-5 mapping is 31 to 148 ps longer than the sum of its increments.
      - fatal
      - A restoring buffer after each half-cell's selection, so no two TGs are in series. D(S) - D(none) equals the sum of single increments within 1 ps.
-     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Met by the resized line of commit d299f6f (0.23 and 0.91 ps, ``signoff sim`` at tt, schematic), where c has the input buffer's W/L so the edge at out does not depend on the cell's state (design notes, Drive of c and additivity). That line took 3.16 mW and four times the first cut's CPU a loop run, so the tree keeps the first cut, which reads 0.73 and 1.78 ps and stands on the pending list (design notes, Resized line in the loop). ``make crossings`` runs the bench at the crossings (doc/crossings.rst).
+     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Met by the resized line of commit d299f6f (0.23 and 0.91 ps, ``signoff sim`` at tt, schematic), where c has the input buffer's W/L so the edge at out does not depend on the cell's state (design notes, Drive of c and additivity). That line took 3.16 mW and four times the first cut's CPU a loop run, so the tree keeps the first cut, which reads 0.73 and 1.78 ps on its schematic and 0.97 and 3.07 ps drawn and extracted, and stands on the pending list (design notes, Resized line in the loop, Coupling between a pair's input and output). ``make crossings`` runs the bench at the crossings (doc/crossings.rst).
    * - R2
      - The ring times both edges while the loop uses only the rising one. Rise and fall increments are nearly independent under mismatch, so sorting on their mean gives an inl_ratio of 0.73 against the limit of 0.6.
      - serious
      - ring_return is an inverting one-shot that relaunches one pulse per turn, so the ring period holds only the line's rising-edge delay. The model draws rising and falling increments separately.
-     - Row ``r2_ring_matches_pass`` (bench ``line_add``, tt): the ring-measured increment of cell 6 equals its single-pass rising increment within 0.5 ps. Built. The array mismatch run, the 0.95 correlation on a transistor seed and inl_ratio with separate edges come with the model.
+     - Row ``r2_ring_matches_pass`` (bench ``line_add``, tt): the ring-measured increment of cell 6 equals its single-pass rising increment within 0.5 ps. Built; met on the schematic, and 0.62 ps on the extracted line, which stands on the pending list (design notes, Coupling between a pair's input and output). The array mismatch run, the 0.95 correlation on a transistor seed and inl_ratio with separate edges come with the model.
    * - R3
      - g = I_cp U / (C_int dV_tap) is 1 at tt, but U is 1.6 to 2.1 times longer at ss_cold, so g reaches 2.1 and the codes limit-cycle between 1 and 7 (27.6 ps error at +300 ps).
      - serious
@@ -59,7 +59,7 @@ First review
      - range_tt and quantization_tt leave FS a window of 1400 to 1433.6 ps, and one count of the all-bypassed window moved FS by 8.2 ps.
      - serious
      - FS aimed at 1415 to 1433 ps, both edges counted, the budget kept per corner.
-     - Rows ``range_tt`` and ``quantization_tt`` from the loop benches. Built. The sweep of the ring_div start phase comes with cal_bench, and the ss_cold error terms go in the design notes once ss_cold closes.
+     - Rows ``range_tt`` and ``quantization_tt`` from the loop benches. Built. Re-centred after extraction with the first delay inverter's width: line_fs reads 1413.6 ps at tt on the extracted line, and the loop's ring 1422.9 ps (design notes, Full scale of the ring against a single pass). The sweep of the ring_div start phase comes with cal_bench, and the ss_cold error terms go in the design notes once ss_cold closes.
    * - R10
      - One loop run of about 650 MOSFETs over 2.72 us took 15 CPU minutes with 15 separate ring runs, so nine runs needed two waves on 8 cores.
      - serious

@@ -16,7 +16,8 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 | Block | File | What it is |
 |---|---|---|
-| delay_line | cells/delay_line.sp | Ring mux, 14 half-cells with a bypass each, output buffer |
+| delay_line | cells/delay_line.sp, drawn by layout/delay_line.py | Ring mux, 14 half-cells with a bypass each and a dummy at each end, output buffer |
+| delay_line_half | cells/delay_line_half.sp, drawn by layout/delay_line.py | One half-cell: input buffer, delay pair, bypass and delayed gate pairs, enable inverter |
 | ring_return | cells/ring_return.sp | Inverting one-shot that relaunches one low pulse per lap, held low while ring_en is low |
 | tspc_div4 | cells/tspc_div4.sp | Two self-starting TSPC divide-by-2 stages |
 | pfd | cells/pfd.sp | Tri-state PFD of two resettable flip-flops with a hold input |
@@ -30,6 +31,21 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 | emetra_cal | rtl/emetra_cal.sv | Start-up calibration, mapping and code register |
 | emetra_handover | rtl/emetra_handover.sv | Hand-over from ring mode to conversion |
 | emetra_map | rtl/emetra_map.sv | Count the ones and enable the cells whose slot is below the count |
+
+## Layout
+
+The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` (Magic's extraction, capacitance only).
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| delay_line | 875.9 um2 (115.4 by 7.4 um) | 238.0 fF |
+| delay_line_half | 57.7 um2 | 14.0 fF |
+
+![Drawn delay line](doc/delay_line_layout.png)
+
+![Drawn half-cell](doc/delay_line_half_layout.png)
+
+The plots are made by `doc/plot_layout.py` from `build/gds`.
 
 ## Results
 
@@ -90,7 +106,7 @@ At the converged setting the skew errors are 2.06, 1.82 and 4.01 ps at +300 ps a
 
 ## Running it
 
-You need the `signoff` command, the project's sign-off tool, on your PATH, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys and Python 3 with NumPy and pytest. The SKY130 PDK must be under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list, `signoff/pending`.
+You need the `signoff` command, the project's sign-off tool, on your PATH, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys, Magic, Netgen, KLayout and Python 3 with NumPy, pytest and KLayout's `klayout` module (`$PYTHON_EXE`). The SKY130 PDK must be under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list, `signoff/pending`.
 
 Run the loop on transistors at typical and print the skew it reads:
 
@@ -104,6 +120,13 @@ Run CI's eight loop runs (+300 ps and -300 ps at each corner, and the two mismat
 
 It writes the runs into `build/converged` and what `signoff sim` printed into `build/converged.txt`. It takes about 175 CPU minutes, and it ends with an error while skew_p300_mismatch misses.
 
+Draw the delay line and its half-cell into `build/gds` (`make build` does this too), and redraw the layout plots in `doc/` from them:
+
+    make layout
+    $PYTHON_EXE doc/plot_layout.py
+
+`signoff run signoff/delay_line.toml` then checks the drawn line alone: DRC in the kit's KLayout deck and in Magic, LVS against `cells/delay_line.sp`, extraction, and the line's full scale at tt on the extracted netlist (`benches/line_fs.sp`). `signoff/emetra.toml` simulates the extracted line and half-cell in every bench.
+
 Run the tests (the measurement code's own tests, then `signoff run` on every configuration in `signoff/`):
 
     make test
@@ -115,10 +138,11 @@ Run the tests (the measurement code's own tests, then `signoff run` on every con
 | Folder | Contents |
 |---|---|
 | cells | One SPICE file a block |
+| layout | The delay line's layout script (klayout.db on the kit's layers) |
 | benches | ngspice decks of the block benches, and `loop.py`, the command bench of the whole loop |
 | rtl | Synthesisable SystemVerilog of the calibration logic |
 | tb | Icarus testbench of the calibration on ring periods, and the logic wrapper that the loop runs in d_cosim |
 | emetra | Python measurements on simulated waveforms |
 | tests | Tests of the measurements (`tests/cases` holds their inputs) and planted faults (`tests/faults`) |
-| signoff | The sign-off configuration, the locked limits and the pending list |
-| doc | Design review and design notes |
+| signoff | The sign-off configurations (`emetra.toml` for the whole circuit, `delay_line.toml` for the drawn line), the locked limits and the pending list |
+| doc | Design review, design notes, and the layout plots with their script |
