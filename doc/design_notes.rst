@@ -88,7 +88,7 @@ Full scale of the ring against a single pass
    With the first delay inverter at 1.26/0.73 um the loop's calibration measured a full scale of 1433.0 ps at tt from the ring, 6.3 ps above line_fs's single pass, which left quantization_tt at 1.5993 ps against 1.6 ps (``signoff sim`` of loop_p300 and loop_m300 at every corner on a trial copy of the tree, extracted line, six runs sharing 8 cores). At 1.29/0.75 um the ring reads 1422.9 ps and line_fs 1413.6 ps at tt, inside the 1415 to 1433 ps aimed at (same runs again).
 
 Loop on the extracted line
-   On the extracted line with the first delay inverter at 1.29/0.75 um the loop read +300 ps 6.50, 4.06 and 6.03 ps off and -300 ps 9.67, 22.84 and 0.03 ps off at tt, ss_cold and ff_hot (``signoff sim`` of loop_p300 and loop_m300 on a trial copy of the tree, extracted line, six runs sharing 8 cores), and power at tt 2.20 mW. The ss_cold run at -300 ps has a line term of -28.98 ps against -14.19 ps for the first cut's schematic at +300 ps; the extracted line's D(none) at ss_cold is 3.07 ns, so the ss_cold mapping window is -0.089 ns (map_window), and its one-cell ring takes 4.18 ns (ring_div). Each run took 25.0 to 33.8 CPU minutes under that load. On 400 ns of the +300 ps loop deck at tt, run side by side under equal load (copies of one run, ngspice alone), the extracted line took 280.9 CPU s, the first cut's schematic 231.2 s and the extracted line without its two dummies 265.4 s, for 60,116, 61,720 and 60,127 iterations: the drawn line costs 21.5 % more a step, of which the dummies are 6 % and the rest its 855 parasitic capacitors. ``ring_div``'s transient now runs to 120 ns so that 16 laps of the slower one-cell ring at ss_cold fit after the restart.
+   On the extracted line with the first delay inverter at 1.29/0.75 um the loop read +300 ps 6.50, 4.06 and 6.03 ps off and -300 ps 9.67, 22.84 and 0.03 ps off at tt, ss_cold and ff_hot (``signoff sim`` of loop_p300 and loop_m300 on a trial copy of the tree, extracted line, six runs sharing 8 cores), and power at tt 2.20 mW. The ss_cold run at -300 ps has a line term of -28.98 ps against -14.19 ps for the first cut's schematic at +300 ps; the extracted line's D(none) at ss_cold is 3.07 ns, so the ss_cold mapping window is -0.089 ns (map_window), and its one-cell ring takes 4.18 ns (ring_div). Each run took 25.0 to 33.8 CPU minutes under that load. On 400 ns of the +300 ps loop deck at tt, run side by side under equal load (copies of one run, ngspice alone), the extracted line took 280.9 CPU s, the first cut's schematic 231.2 s and the extracted line without its two dummies 265.4 s, for 60,116, 61,720 and 60,127 iterations: the drawn line costs 21.5 % more a step, of which the dummies are 6 % and the rest its 855 parasitic capacitors. In the two-core ``.ci/run`` of commit f46cedb the same figures came back to the digit, the two mismatch seeds read 35.24 and 23.69 ps off, and the loop runs took 16.2 to 30.1 CPU minutes, 169.6 in all against 138.1 on the first cut's schematic in that of commit 6232dba; the whole run took 98.3 minutes and 195.0 CPU minutes. ``ring_div``'s transient now runs to 120 ns so that 16 laps of the slower one-cell ring at ss_cold fit after the restart.
 
 Integrator path
 ---------------

@@ -383,25 +383,21 @@ def front_end(layout):
     c.vwire(MET2, tpn, Y_NPAD, H - 0.24, 0.14)
     c.via(tpn, H - 0.24)
 
+    def to_top_pad(x_from, y_track, x_pad, y_end):
+        """A channel net on met2: from a li1 point at y_track to a gate contact above the PMOS, and
+        on up to y_end."""
+        c.stack(x_from, y_track, 2)
+        c.stack(x_pad, Y_PPAD, 2)
+        c.hwire(MET2, x_from, x_pad, y_track, 0.14)
+        c.vwire(MET2, x_pad, y_track, y_end, 0.14)
+
     # ring_en_b: inverter drain to the clock gate's second input
-    c.stack(f0_d, Y_RENB, 2)
-    c.stack(f1b, Y_PPAD, 2)
-    c.hwire(MET2, f0_d, f1b, Y_RENB, 0.14)
-    c.vwire(MET2, f1b, Y_RENB, Y_PPAD, 0.14)
+    to_top_pad(f0_d, Y_RENB, f1b, Y_PPAD)
     # ring_en: inverter gate to the ring gate's second input, and the port above it
-    c.stack(f0_pad, Y_REN, 2)
-    c.stack(f2b, Y_PPAD, 2)
-    c.hwire(MET2, f0_pad, f2b, Y_REN, 0.14)
-    c.vwire(MET2, f2b, Y_REN, H, 0.14)
+    to_top_pad(f0_pad, Y_REN, f2b, H)
     # clk_n and ring_n: gate outputs to the mux inputs
-    c.stack(f1o, Y_CLKN, 2)
-    c.stack(f3a, Y_PPAD, 2)
-    c.hwire(MET2, f1o, f3a, Y_CLKN, 0.14)
-    c.vwire(MET2, f3a, Y_CLKN, Y_PPAD, 0.14)
-    c.stack(f2o, Y_RINGN, 2)
-    c.stack(f3b, Y_PPAD, 2)
-    c.hwire(MET2, f2o, f3b, Y_RINGN, 0.14)
-    c.vwire(MET2, f3b, Y_RINGN, Y_PPAD, 0.14)
+    to_top_pad(f1o, Y_CLKN, f3a, Y_PPAD)
+    to_top_pad(f2o, Y_RINGN, f3b, Y_PPAD)
     # clk_in and ring_in ports above their gates
     c.stack(f1a, Y_PPAD, 2)
     c.vwire(MET2, f1a, Y_PPAD, H, 0.14)

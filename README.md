@@ -34,7 +34,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Layout
 
-The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` (Magic's extraction, capacitance only).
+The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit f46cedb (Magic's extraction, capacitance only), which also passed DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -49,18 +49,18 @@ The plots are made by `doc/plot_layout.py` from `build/gds`.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run -j 2 signoff/emetra.toml` in the `.ci/run` of commit 6232dba on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine). That run took 81.5 minutes and 161.0 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`), and it ended SIGNOFF OPEN with 29 of 51 spec items passed. Its loop readings are those of the `.ci/run` of commit a10b9f8 to the last digit, since no cell of the loop differs. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The line is the first cut: a resized line met the half-cell rows and the mismatch seeds, but took 3.16 mW and about four times the CPU of a loop run (design notes, Resized line in the loop). The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below comes from the `.ci/run` of commit f46cedb on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine), through `signoff run -j 2` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 98.3 minutes and 195.0 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line, and every other block in them, and every other row, is its schematic. `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 28 of 51 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Skew error at +300 ps, loop on transistors | 30 ps | 5.85 ps | 9.15 ps | 4.01 ps | met |
-| Skew error at -300 ps, loop on transistors | 30 ps | 0.48 ps | 7.96 ps | 3.09 ps | met |
-| Skew error at +300 ps, two mismatch seeds at tt | 30 ps | 34.4 and 13.5 ps | | | not met, pending |
-| Range, FS/2 from the transistor ring | at least 700 ps | 708.5 ps | | | met |
-| Quantization, FS/7/128 | at most 1.6 ps | 1.58 ps | | | met |
-| Power while converting | at most 3 mW | 2.18 mW | | | met |
-| CPU time of one loop run, +300 and -300 ps | 12 min (budget) | 18.4 and 17.4 min (seeds 14.3 and 14.7 min) | 24.1 and 16.6 min | 19.6 and 12.9 min | not met, pending |
-| Wall time of `.ci/run` on two cores | at most 100 min | 81.5 min (161.0 CPU min) | | | met |
+| Skew error at +300 ps, loop on transistors (line extracted) | 30 ps | 6.50 ps | 4.06 ps | 6.03 ps | met |
+| Skew error at -300 ps, loop on transistors (line extracted) | 30 ps | 9.67 ps | 22.84 ps | 0.03 ps | met |
+| Skew error at +300 ps, two mismatch seeds at tt (line extracted) | 30 ps | 35.24 and 23.69 ps | | | not met, pending |
+| Range, FS/2 from the transistor ring (line extracted) | at least 700 ps | 711.45 ps | | | met |
+| Quantization, FS/7/128 (line extracted) | at most 1.6 ps | 1.588 ps | | | met |
+| Power while converting (line extracted) | at most 3 mW | 2.20 mW | | | met |
+| CPU time of one loop run, +300 and -300 ps (line extracted) | 12 min (budget) | 22.6 and 19.8 min (seeds 18.9 and 18.2 min) | 30.1 and 22.6 min | 21.2 and 16.2 min | not met, pending |
+| Wall time of `.ci/run` on two cores | at most 100 min | 98.3 min (195.0 CPU min) | | | met |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
 | Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.7 deg | 115.9 deg | 96.3 deg | met |
 | Phase margin in reset, OTA as a follower | at least 55 deg | 56.4 deg | 87.3 deg | 55.8 deg | met |
@@ -79,17 +79,19 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | Dummy-node follower offset | at most 0.5 mV | 0.17 mV | 0.06 mV | 0.25 mV | met |
 | PFD reset pulse | 150 to 250 ps | 178 to 194 ps | 224 to 247 ps | 150 to 162 ps | met |
 | Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | met |
-| Divided ring, half-cell 0 alone, -40 and 125 C | at most 200 MHz | 105.0, 100.5 MHz | 65.7, 69.8 MHz | 149.0, 133.7 MHz | met |
-| Half-cell increment sigma over mean, 28 half-cells, two seeds (`halfcell_sigma`) | 0.7 to 1.2 % | 2.89 and 3.46 % | | | not met, pending |
-| Bypassed half-cell delay sigma, same run | at most 0.6 ps | 2.33 and 2.62 ps | | | not met, pending |
-| One-cell ring period, -40 and 125 C (`ring_div`) | at most 3.3 ns | 2.38, 2.49 ns | 3.81, 3.58 ns | 1.68, 1.87 ns | not met at ss_cold, pending |
-| Line increments alone against with all others enabled, and the code-5 sum (`line_add`) | 0.5 and 1 ps | 0.73 and 1.78 ps | | | not met, pending |
-| Mapping window at 55 % duty, code 6, 7, 6: extra edges, increment step, margin (`map_window`) | 0, 1 ps, at least 0.3 ns | | 0, 0.034 ps, 0.259 ns | | margin not met, pending |
+| Divided ring, half-cell 0 alone, -40 and 125 C (line extracted) | at most 200 MHz | 96.1, 91.7 MHz | 59.8, 63.6 MHz | 136.9, 122.1 MHz | met |
+| Half-cell increment sigma over mean, 28 half-cells, two seeds (`halfcell_sigma`, extracted) | 0.7 to 1.2 % | 2.48 and 2.99 % | | | not met, pending |
+| Bypassed half-cell delay sigma, same run (extracted) | at most 0.6 ps | 2.72 and 3.00 ps | | | not met, pending |
+| One-cell ring period, -40 and 125 C (`ring_div`, extracted) | at most 3.3 ns | 2.60, 2.73 ns | 4.18, 3.93 ns | 1.83, 2.05 ns | not met at ss_cold, pending |
+| Line increments alone against with all others enabled, and the code-5 sum (`line_add`, extracted) | 0.5 and 1 ps | 0.97 and 3.07 ps | | | not met, pending |
+| Ring increment of cell 6 against its single-pass increment (`line_add`, extracted) | 0.5 ps | 0.62 ps | | | not met, pending |
+| Mapping window at 55 % duty, code 6, 7, 6: extra edges, increment step, margin (`map_window`, extracted) | 0, 1 ps, at least 0.3 ns | | 0, 0.28 ps, -0.089 ns | | margin not met, pending |
+| Drawn line full scale, single pass (`line_fs`, `signoff/delay_line.toml`, extracted) | 1400 to 1433.6 ps | 1413.6 ps | | | met |
 | Model against transistors at +300 ps | 10 ps | | | | model not built, pending |
 
 ### Step error of the loop figures
 
-CI runs the loop transient with trapezoidal integration at reltol 1e-3, because no step control that reads within 2 ps of the converged reading fits CI on two cores (design notes, Loop step control). `make loop-converged` runs the same eight loop runs with gear integration at reltol 1e-3, whose reading at tt agrees to the code with trapezoidal integration at reltol 2.5e-4. The table gives both readings of each run from the schematic, CI's from the two-core `.ci/run` of commit a10b9f8 and the converged ones from `make loop-converged` on the tree of commit 5f94509, whose cells and loop bench are those of a10b9f8. CI's step error is the difference, at most 7.9 ps, where the budget allows 2 ps.
+CI runs the loop transient with trapezoidal integration at reltol 1e-3, because no step control that reads within 2 ps of the converged reading fits CI on two cores (design notes, Loop step control). `make loop-converged` runs the same eight loop runs with gear integration at reltol 1e-3, whose reading at tt agrees to the code with trapezoidal integration at reltol 2.5e-4. The table gives both readings of each run from the schematic, CI's from the two-core `.ci/run` of commit a10b9f8 and the converged ones from `make loop-converged` on the tree of commit 5f94509, whose cells and loop bench are those of a10b9f8. CI's step error is the difference, at most 7.9 ps, where the budget allows 2 ps. These readings are of the first cut's schematic: `make loop-converged` has not been run on the extracted line yet, so the step error of the extracted loop runs above is not known.
 
 | Run | CI reading | Converged reading | Step error of CI |
 |---|---|---|---|
