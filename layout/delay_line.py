@@ -223,14 +223,22 @@ class Cell:
         self.gate_pad(xg, 0.15, xpn, Y_NPAD)
         return pl, pr, xpp, xpn
 
+    def rail_strips(self, x0, x1, implant=0.0, well=0.0):
+        """VSS and VDD rails on met1 over their taps, with the taps' implants and the n-well, from x0
+        to x1; implant and well grow those two past the ends."""
+        self.rect(MET1, x0, 0, x1, RAIL)
+        self.rect(MET1, x0, H - RAIL, x1, H)
+        self.rect(TAP, x0, 0.10, x1, 0.38)
+        self.rect(TAP, x0, H - 0.38, x1, H - 0.10)
+        self.rect(LI, x0, 0.155, x1, 0.325)
+        self.rect(LI, x0, H - 0.325, x1, H - 0.155)
+        self.rect(PSDM, x0 - implant, -0.025, x1 + implant, 0.505)
+        self.rect(NSDM, x0 - implant, H - 0.505, x1 + implant, H + 0.025)
+        self.rect(NWELL, x0 - well, NWELL_Y0, x1 + well, H + 0.19)
+
     def rails(self, width):
-        """VSS and VDD rails on met1 over their taps, implants and n-well, the full cell width."""
-        self.rect(MET1, 0, 0, width, RAIL)
-        self.rect(MET1, 0, H - RAIL, width, H)
-        self.rect(TAP, 0.0, 0.10, width, 0.38)
-        self.rect(TAP, 0.0, H - 0.38, width, H - 0.10)
-        self.rect(LI, 0.0, 0.155, width, 0.325)
-        self.rect(LI, 0.0, H - 0.325, width, H - 0.155)
+        """Rails, tap contacts, the rows' implants and the n-well over the full cell width."""
+        self.rail_strips(0.0, width)
         x = 0.17
         while x < width - 0.17:
             for y in (0.24, H - 0.24):
@@ -241,13 +249,9 @@ class Cell:
             for y in (0.24, H - 0.24):
                 self.square(MCON, x, y, 0.17)
             x += 0.36
-        self.rect(PSDM, 0.0, -0.025, width, 0.505)
-        self.rect(NSDM, 0.0, H - 0.505, width, H + 0.025)
         self.rect(NSDM, 0.0, Y_NB - 0.125, width, Y_NB + 1.26 + 0.125)
         self.rect(PSDM, 0.0, Y_PT - 1.89 - 0.125, width, Y_PT + 0.125)
-        self.rect(NWELL, 0.0, NWELL_Y0, width, H + 0.19)
         self.rect(BOUNDARY, 0.0, 0.0, width, H)
-
 
 def schematic_sizes(path, subckt):
     """W and L of each device of a subcircuit in the schematic, so that the layout draws its sizes."""
@@ -443,16 +447,7 @@ def out_buffer(layout):
 
 def end_cap(cell, x0, x1):
     """Rails, taps and wells past the row's ends, so that the end cells' taps and wells are enclosed."""
-    cell.rect(MET1, x0, 0, x1, RAIL)
-    cell.rect(MET1, x0, H - RAIL, x1, H)
-    cell.rect(TAP, x0, 0.10, x1, 0.38)
-    cell.rect(TAP, x0, H - 0.38, x1, H - 0.10)
-    cell.rect(LI, x0, 0.155, x1, 0.325)
-    cell.rect(LI, x0, H - 0.325, x1, H - 0.155)
-    cell.rect(PSDM, x0 - 0.125, -0.025, x1 + 0.125, 0.505)
-    cell.rect(NSDM, x0 - 0.125, H - 0.505, x1 + 0.125, H + 0.025)
-    cell.rect(NWELL, x0 - 0.18, NWELL_Y0, x1 + 0.18, H + 0.19)
-
+    cell.rail_strips(x0, x1, implant=0.125, well=0.18)
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/delay_line.gds"

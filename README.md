@@ -49,7 +49,7 @@ The plots are made by `doc/plot_layout.py` from `build/gds`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit f46cedb on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine), through `signoff run -j 2` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 98.3 minutes and 195.0 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line, and every other block in them, and every other row, is its schematic. `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 28 of 51 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below comes from the `.ci/run` of commit f46cedb on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine), through `signoff run -j 2` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 98.3 minutes and 195.0 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line with every other block as its schematic, and the other rows are schematic alone. `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 28 of 51 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
