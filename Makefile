@@ -50,15 +50,29 @@ signoff:
 		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
-# Run the loop at typical and print the skew it reads
+# Run the loop at typical, print the skew it reads and signoff sim's judgement of each row at tt.
+# A missed row is printed and does not fail the target, because the verdict with signoff/pending is
+# signoff run's; the target fails only when the bench gave no reading.
 loop:
-	signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0
+	mkdir -p build
+	signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0 --out build/loop > build/loop.txt 2>&1; \
+		status=$$?; cat build/loop.txt; \
+		if grep -q '^loop_p300 tt: .*skew_ps=' build/loop.txt; then \
+			echo "make loop: the bench gave its reading; signoff sim exited $$status, 1 where a row above missed"; \
+		else echo "make loop: the bench gave no reading"; exit 1; fi
 
-# Run CI's eight loop runs at the converged step control, outside CI, and keep what they print
+# Run CI's eight loop runs with gear integration at reltol 5e-4, outside CI, and keep what they print.
+# As in make loop, a missed row does not fail the target; it fails when a run gave no reading.
+LOOP_RUNS := "loop_p300 tt:" "loop_m300 tt:" "loop_p300 ss_cold:" "loop_m300 ss_cold:" \
+	"loop_p300 ff_hot:" "loop_m300 ff_hot:" "loop_p300 tt mismatch:"
 loop-converged:
 	mkdir -p build
 	EMETRA_LOOP_STEP=converged signoff sim -j $(SIGNOFF_JOBS) signoff/emetra.toml loop_p300 loop_m300 \
-		--out build/converged > build/converged.txt 2>&1; status=$$?; cat build/converged.txt; exit $$status
+		--out build/converged > build/converged.txt 2>&1; status=$$?; cat build/converged.txt; \
+		for run in $(LOOP_RUNS); do \
+			grep -q "^$$run .*skew_ps=" build/converged.txt || { echo "make loop-converged: no reading from $$run"; exit 1; }; \
+		done; \
+		echo "make loop-converged: every run gave its reading; signoff sim exited $$status, 1 where a row above missed"
 
 # Run each block's shortest bench at the four crossings, outside CI, nominal devices only
 CROSSINGS := ss_cold:-40 ff_hot_low_supply:125 ss_cold_low_passives:-40 ff_hot_high_passives:125

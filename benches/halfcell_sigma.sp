@@ -71,7 +71,9 @@ xpfdn pfd out 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 cwire out 0 8f
 
 .options klu
-.tran 5p 22n 0 5p
+* Stop after the last measured edge (second falling edge, about 16.5 ns at tt); keep the 5 ps
+* ceiling, since a 20 ps ceiling moved the mean increment by 0.9 ps and full scale by 12 ps
+.tran 5p 18n 0 5p
 
 .control
 set num_threads=1

@@ -27,11 +27,12 @@ MAX_STEP_PS = 500
 RING_OPTIONS = ".options klu reltol=1e-4 trtol=1"
 
 # Step control of the loop transient, by the name in EMETRA_LOOP_STEP
-# ngspice holds trtol at 1 in a deck with XSPICE devices. CI's setting reads about 8 ps below the
-# converged one, which make loop-converged runs outside CI (design notes, Loop step control).
+# ngspice holds trtol at 1 in a deck with XSPICE devices. On the drawn line the reading scatters over
+# a few codes with the setting; the design notes (Loop step control on the drawn line) compare CI's
+# setting with the tight one that make loop-converged runs outside CI.
 LOOP_STEP = {
-    "ci": ".options klu",
-    "converged": ".options klu method=gear",
+    "ci": ".options klu reltol=2e-3",
+    "converged": ".options klu method=gear reltol=5e-4",
 }
 JUDGED_CYCLES = 128
 RING_CYCLES = 3

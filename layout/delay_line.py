@@ -1,16 +1,4 @@
 # Emetra delay line layout
-#
-# Draws delay_line from the kit's layers with klayout.db and writes build/gds/delay_line.gds.
-# Run: $PYTHON_EXE layout/delay_line.py [out.gds]
-#
-# Floor plan, left to right on one row between a VSS rail (bottom) and a VDD rail (top):
-#   front end (ring-enable inverter, three NAND2, two buffers, closed gate pair)
-#   dummy half-cell, half-cells 0 to 13, dummy half-cell (one drawn cell, same orientation)
-#   output buffer
-# Each cell has NMOS below a routing channel and PMOS above it. Inside the channel, li1 joins
-# inverter drains to the next gate, met1 straps the gate pairs' outputs, met2 carries a and en,
-# met3 carries en_b, and met4 carries the chain from cell to cell and the line's input and
-# output over the dummies. It also writes build/gds/delay_line_half.gds, the half-cell alone.
 
 import os
 import sys

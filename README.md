@@ -34,7 +34,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 
 ## Layout
 
-The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit f46cedb (Magic's extraction, capacitance only), which also passed DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
+The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Each cell has its NMOS below a routing channel and its PMOS above it. In the channel, li1 joins inverter drains to the next gate, met1 straps the gate pairs' outputs, met2 carries a and en, met3 carries en_b, and met4 carries the chain from cell to cell and the line's input and output over the dummies. `make layout` runs `$PYTHON_EXE layout/delay_line.py build/gds/delay_line.gds`, which also writes the half-cell alone to `build/gds/delay_line_half.gds`. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit f46cedb (Magic's extraction, capacitance only), which also passed DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
