@@ -28,10 +28,11 @@ RING_OPTIONS = ".options klu reltol=1e-4 trtol=1"
 
 # Step control of the loop transient, by the name in EMETRA_LOOP_STEP
 # ngspice holds trtol at 1 in a deck with XSPICE devices. On the drawn line the reading scatters over
-# a few codes with the setting; the design notes (Loop step control on the drawn line) compare CI's
-# setting with the tight one that make loop-converged runs outside CI.
+# a few codes with the setting. CI's trapezoidal reltol 1e-3 read within a code of the tight settings'
+# spread, where reltol 2e-3 read two to six codes outside it on most runs; make loop-converged runs
+# the tight setting outside CI (design notes, Loop step control on the drawn line).
 LOOP_STEP = {
-    "ci": ".options klu reltol=2e-3",
+    "ci": ".options klu",
     "converged": ".options klu method=gear reltol=5e-4",
 }
 JUDGED_CYCLES = 128
