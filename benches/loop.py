@@ -29,7 +29,7 @@ RING_OPTIONS = ".options klu reltol=1e-4 trtol=1"
 # Step control of the loop transient, by the name in EMETRA_LOOP_STEP
 # ngspice holds trtol at 1 in a deck with XSPICE devices. On the drawn line the reading scatters over
 # a few codes with the setting. CI's trapezoidal reltol 1e-3 read within a code of the tight settings'
-# spread, where reltol 2e-3 read two to six codes outside it on most runs; make loop-converged runs
+# spread, where reltol 2e-3 read two to six codes outside it on six of eight runs; make loop-converged runs
 # the tight setting outside CI (design notes, Loop step control on the drawn line).
 LOOP_STEP = {
     "ci": ".options klu",

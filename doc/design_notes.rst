@@ -321,9 +321,57 @@ Loop step control
    gear, reltol 1e-3, bypass=1              797         300.48                       +2.775, +3.255
    =======================================  ==========  ==========  ===============  ==================================
 
-   Bypass moved the mean lead by 3.1 ps at tt and by 11.4 ps at ss_cold (-7.48 to -18.90 ps), and it also left ``ready`` at 0.83 V in the operating point, which the bench counted as a second rise. It is not used. A vntol of 1e-4 with an abstol of 1e-9 spared the nodes near a rail their microvolt convergence and took 11 % less CPU time at tt, where no reading moved and the mean lead moved by 0.05 ps, but at ss_cold it read one code (2.44 ps) lower than CI's 290.85 ps. At ff_hot it read 304.011 ps as CI's setting did, in 784 against 837 CPU s. A vntol of 1e-3 moved tt by two codes, and a step ceiling of 1 or 2 ns in place of 500 ps moved it by two codes and saved nothing, because fewer accepted points came with more rejected ones. None of these is used. No setting within 2 ps of the converged reading fits two-core CI: gear at reltol 1e-3 costs 59 % more than CI's setting in the loop transient, and the eight gear runs of ``make loop-converged`` on the tree of commit 5f94509 took 174 CPU minutes (19.5 to 26.7 a run, eight runs sharing six cores), 87 minutes on two cores before any other bench. CI keeps trapezoidal integration at reltol 1e-3 with the default vntol and abstol, and its loop figures carry a step error of about -8 ps (README, Results). ``make loop-converged`` runs CI's eight loop runs with gear at reltol 1e-3, outside CI.
+   Bypass moved the mean lead by 3.1 ps at tt and by 11.4 ps at ss_cold (-7.48 to -18.90 ps), and it also left ``ready`` at 0.83 V in the operating point, which the bench counted as a second rise. It is not used. A vntol of 1e-4 with an abstol of 1e-9 spared the nodes near a rail their microvolt convergence and took 11 % less CPU time at tt, where no reading moved and the mean lead moved by 0.05 ps, but at ss_cold it read one code (2.44 ps) lower than CI's 290.85 ps. At ff_hot it read 304.011 ps as CI's setting did, in 784 against 837 CPU s. A vntol of 1e-3 moved tt by two codes, and a step ceiling of 1 or 2 ns in place of 500 ps moved it by two codes and saved nothing, because fewer accepted points came with more rejected ones. None of these is used. No setting within 2 ps of the converged reading fits two-core CI: gear at reltol 1e-3 costs 59 % more than CI's setting in the loop transient, and the eight gear runs of ``make loop-converged`` on the tree of commit 5f94509 took 174 CPU minutes (19.5 to 26.7 a run, eight runs sharing six cores), 87 minutes on two cores before any other bench. CI keeps trapezoidal integration at reltol 1e-3 with the default vntol and abstol, and its loop figures carry a step error of about -8 ps (README, Results). ``make loop-converged`` ran CI's eight loop runs with gear at reltol 1e-3, outside CI, and now runs gear at reltol 5e-4 (next note).
 
    The ring transient was compared the same way, its 15 periods against a run at its present options. bypass=1 moved them by up to 0.113 ps at ss_cold and moved FS from 1417.0 to 1415.3 ps at tt, and vntol 1e-4 with abstol 1e-9 by 0.042, 0.118 and 0.059 ps at tt, ss_cold and ff_hot, against 0.1 ps allowed. Neither is used, so the ring keeps reltol 1e-4 and trtol 1.
+
+Loop step control on the drawn line
+   The table above is of the first cut's schematic. On the drawn line the readings no longer rank with the tolerance: they fall on successive codes of 128 and scatter over a few codes as the setting changes (Design review of the Emetra plan, R31). To choose CI's setting, the loop runs were repeated at trapezoidal integration with reltol 2e-3, the cheapest setting the review found, and at the two tight settings, gear with reltol 1e-3 and gear with reltol 5e-4 (``signoff sim signoff/emetra.toml`` of loop_p300 or loop_m300 with ``--corner`` and ``--samples 0``, and loop_p300 at tt with ``--samples 2`` for the two mismatch seeds and the nominal run; line extracted; one trial copy of the tree at commit 9b06b25 for each setting and run, with the step control added to ``benches/loop.py``; 21 runs side by side on 8 cores). CI's setting, trapezoidal with reltol 1e-3, is from the two-core ``.ci/run`` of commit f46cedb, and -300 ps at ss_cold at the last three settings from the review's runs (R31), which were pinned to one core each. The table gives each run's signed skew error in ps and, in brackets, its distance in codes from the tight settings' spread (one code is FS/7/128: 1.588 ps at tt, 1.604 and 1.579 ps on the seeds, 2.446 ps at ss_cold and 1.200 ps at ff_hot).
+
+   ===================  ========================  =====================  ================  =================  =====================
+   Run                  trapezoidal 1e-3 (CI)     trapezoidal 2e-3       gear 1e-3         gear 5e-4          Tight settings' spread
+   ===================  ========================  =====================  ================  =================  =====================
+   +300 ps, tt          +6.495 (0)                +1.731 (-2)            +4.907            +6.495             +4.907 to +6.495
+   -300 ps, tt          -9.671 (0)                -4.907 (+3)            -12.847           -9.671             -12.847 to -9.671
+   +300 ps, ss_cold     -4.063 (0)                +3.274 (+2)            -4.063            -1.617             -4.063 to -1.617
+   -300 ps, ss_cold     -22.84 (-1)               -20.39 (0)             -17.95            -20.39             -20.39 to -17.95
+   +300 ps, ff_hot      +6.028 (0)                -1.172 (-6)            +6.028            +8.429             +6.028 to +8.429
+   -300 ps, ff_hot      -0.028 (-1)               +4.773 (+3)            +1.172            +1.172             +1.172
+   +300 ps, tt, seed 1  +35.24 (+1)               +30.428 (-1)           +33.636           +32.032            +32.032 to +33.636
+   +300 ps, tt, seed 2  -23.69 (0)                -26.849 (-2)           -23.691           -23.691            -23.691
+   ===================  ========================  =====================  ================  =================  =====================
+
+   The f46cedb run printed the error's size, and its sign follows from the code grid: each of its readings falls on a reading of a tight setting, or one code from one. Trapezoidal integration at reltol 2e-3 reads two to six codes outside the tight spread on six of the eight runs: at ff_hot and +300 ps it reads 7.2 ps below the spread, with the mean lead within 0.2 ps of the tight settings' and the line term 7.4 ps lower, so at that tolerance the step error sits in the lines' delays again, as R23 found on the first cut's schematic. CI's setting reads inside the spread on five runs and one code outside it on three. CI therefore keeps trapezoidal integration at reltol 1e-3. Measured from the middle of the tight spread, CI's reading lies -3.67 to +2.40 ps away (-3.67 ps at ss_cold and -300 ps, one code of 2.45 ps beyond the spread; within +/-2.4 ps at tt and ff_hot), and the tight settings differ from each other by up to two codes (3.18 ps at tt and -300 ps). That spread is the step error of the loop figures; the budget's 2 ps for the time step is met only as such a spread, not as a bias.
+
+   The lines' term and the mean lead of these runs, in ps (line term, then mean lead):
+
+   ===================  =================  =================  =================
+   Run                  trapezoidal 2e-3   gear 1e-3          gear 5e-4
+   ===================  =================  =================  =================
+   +300 ps, tt          +2.109, +0.378     +6.131, +1.224     +6.227, -0.268
+   -300 ps, tt          -3.570, +1.337     -10.329, +2.519    -7.955, +1.716
+   +300 ps, ss_cold     -2.909, -6.183     -10.288, -6.225    -7.706, -6.088
+   +300 ps, ff_hot      -0.148, +1.024     +7.210, +1.182     +9.389, +0.961
+   -300 ps, ff_hot      +8.355, +3.582     +4.667, +3.494     +4.101, +2.929
+   +300 ps, tt, seed 1  +25.667, -4.761    +29.350, -4.286    +27.800, -4.232
+   +300 ps, tt, seed 2  -15.672, +11.177   -12.146, +11.545   -13.695, +9.996
+   ===================  =================  =================  =================
+
+   CPU seconds of the loop transient in the same side-by-side runs (``loop step took`` in each run's ``command.log``), and in brackets the whole run's CPU minutes (``cpu_minutes``). The three sample runs of each setting shared one session and so had a smaller share of the cores for their first 20 minutes, which does not change CPU seconds much:
+
+   ===================  ===================  ===================  ===================
+   Run                  trapezoidal 2e-3     gear 1e-3            gear 5e-4
+   ===================  ===================  ===================  ===================
+   +300 ps, tt          1192.1 (22.98)       1901.3 (34.78)       2346.6 (42.18)
+   -300 ps, tt          1067.3 (20.33)       2006.4 (36.07)       2438.8 (43.11)
+   +300 ps, ss_cold     1348.9 (27.57)       2517.8 (47.18)       3018.6 (55.43)
+   +300 ps, ff_hot      1152.7 (22.29)       2098.9 (38.01)       2565.2 (45.77)
+   -300 ps, ff_hot      1036.3 (20.33)       1949.9 (35.60)       2399.4 (42.99)
+   +300 ps, tt, seed 1  1189.5 (22.90)       1977.3 (36.03)       2376.3 (42.68)
+   +300 ps, tt, seed 2  1201.6 (23.13)       1922.9 (35.14)       2315.1 (41.71)
+   ===================  ===================  ===================  ===================
+
+   CI's setting was not run side by side here; in the review's equal-load runs it took 42 % more than reltol 2e-3 in the loop transient at tt and 37 % more at ss_cold (R31), so keeping it costs 6 to 7 CPU minutes a loop run, the saving that reltol 2e-3 would have made. ``make loop-converged`` runs gear at reltol 5e-4, whose seven runs here took 314 CPU minutes under this load, and with -300 ps at ss_cold about 360.
 
 CPU time
    In the ``.ci/run`` of commit e1e8df1 a loop run took 13.6 to 20.9 CPU minutes (ss_cold the longest), eight runs side by side on 8 cores, and the whole run 170 CPU minutes, the pump transfer now sweeping three trims. With the rebuilt pump before its current match a loop run took 13.5 to 17.8 CPU minutes in the ``.ci/run`` of 4c493f2, eight runs side by side on 8 cores, against the 12 minutes of the budget, and the whole run 137 CPU minutes. An earlier ``signoff run`` of the working tree, with pump trials sharing the machine, took 23 to 30 minutes a loop run, so CPU time grows with load. The loop bench now uses KLU in both transients. At ss_cold, KLU alone read +300 ps as 256.6 ps where the CI run of b4e1e71 without it read 266.6 ps, with no cell changed, so the loop's reading at default tolerances moves by about 10 ps with the solver. The ring transient keeps reltol 1e-4 and trtol 1, so no tolerance comparison of its periods was run.
@@ -374,6 +422,8 @@ CPU time
    A loop run still misses the architecture's 12 minutes at every corner, and ss_cold by 4.7 minutes, so it stays on the pending list (review_r10_cpu).
 
    The ``.ci/run`` of commit 6232dba, with the same loop cells as a10b9f8 and the new benches halfcell_sigma and map_window, took 81.5 minutes and 161.0 CPU minutes on two cores under the same conditions, with loop runs of 12.9 to 24.1 CPU minutes (24.1 at ss_cold and +300 ps) and the same loop readings. The loop's CPU time varies between runs of the same deck by up to about a half, so only CPU time measured side by side counts as a lever's effect.
+
+   ``halfcell_sigma`` on the extracted half-cells ran its transient to 22 ns, while its last measured edge, the second falling edge at the end of each chain, comes at about 16.5 ns at tt. Side by side (``signoff sim signoff/emetra.toml halfcell_sigma --corner tt --samples 2``, extracted half-cells, a trial copy of the tree at commit 9b06b25 for each deck, 21 loop trial runs sharing 8 cores, user CPU from ``/usr/bin/time`` for both seeds), the deck as it was took 193.5 CPU s, and stopping at 18 ns 160.8 s with every printed figure the same to five digits. Without a ceiling in the ``.tran`` line ngspice kept 5 ps, its default ceiling where the print step is below a fiftieth of the span, and took the same 160.2 s. A 20 ps ceiling took 78.4 s but moved the mean increment by 0.9 ps and full scale by 12 ps, and a 50 ps ceiling 46.5 s with the increment 5 to 7 ps off, so the deck now stops at 18 ns and keeps its 5 ps ceiling.
 
 Mismatch row on the short deck
    The five mismatch seeds of the transfer's zero crossing cost about 17 CPU minutes on ``pump_transfer``. ``pump_zero_trims`` runs the same first eleven cycles at trims 1, 4 and 7, and on the same five seeds it read each seed's worst crossing within 0.64 ps of ``pump_transfer`` (``signoff sim`` of both benches in one run at tt, ``--samples 5 --at temp=27``, schematic, a trial copy of the bench rows with both figures on the tree of commit 319084e). The worst crossings were 0.999, 0.316, 1.396, 5.521 and 9.911 ps on ``pump_transfer`` and 0.998, 0.315, 1.398, 5.521 and 9.272 ps on ``pump_zero_trims``. Every other trim agreed within 0.008 ps. The only larger gap is trim 1 of seed 5, at -9.911 against -9.272 ps, where the crossing lies beyond the short deck's -10 ps lead, so the short deck extrapolates a line through its five leads and ``pump_transfer`` interpolates between its -10 and -15 ps leads. Both benches drew the same devices for each seed, since their first transient solutions agree to 0.01 mV at every node while bias_p differs by 3 to 7 mV from one seed to the next. The row now reads ``pump_zero_trims.zero_offset_worst_ps``, and the ten runs of the five seeds took 1260 CPU s in all. A ``pump_zero_trims`` run takes 41 CPU s at tt against about 200 s for ``pump_transfer`` (``signoff sim signoff/emetra.toml pump_zero_trims --corner tt --samples 2 --at temp=27``, schematic, the same tree with this row). Seed 5 is outside the 8 ps limit on both benches.

@@ -177,14 +177,34 @@ Once the loop read within 10 ps at every corner, main at commit 58fd9e5 was run 
      - CI took 103.2 minutes on two cores, against the 120 minutes at which it stops, before the model, the drawn line, the calibration bench and the flow.
      - fatal
      - Take every lever that moves no figure by more than 1 ps (0.1 ps for ring periods), measured side by side, and budget each bench still to come (Emetra architecture, Budgets).
-     - Met. The ``.ci/run`` of commit a10b9f8 on a clean clone with an empty HOME took 71.1 minutes and 141.8 CPU minutes under ``taskset -c 0,1`` with nothing else running, and 31.3 minutes and 161.6 CPU minutes on 8 cores, with the same figures. The five mismatch seeds of the zero crossing now run on a short deck, and every other lever that was measured moved a figure past its allowance (design notes, Loop step control and CPU time, with each bench's CPU minutes a run). A loop run still takes 12.1 to 16.7 CPU minutes against the 12 of the budget, listed in signoff/pending.
+     - Open. The ``.ci/run`` of commit a10b9f8 took 71.1 minutes and 141.8 CPU minutes under ``taskset -c 0,1``; with the drawn line in every bench that of commit f46cedb took 98.3 minutes and 195.0 CPU minutes. Trapezoidal integration at reltol 2e-3, the lever that would have brought it to about 85 minutes, read outside the tight step controls' spread on six of eight loop runs (R31), and halfcell_sigma now stops after its last measured edge with the same figures; each bench's CPU minutes on the drawn line are in the design notes (CPU time). A loop run still takes more than the 12 CPU minutes of the budget; both are listed in signoff/pending (review_r10_cpu).
    * - R23
      - CI's loop transient (trapezoidal, reltol 1e-3) reads +300 ps 7.9 ps below the converged 302.06 ps at tt, and 7.3 ps below at ss_cold, against the budget's 2 ps.
      - serious
      - The cheapest step control within 2 ps of the converged reading, as far as two-core CI allows, a make target with the converged figures, and the step error of CI's figures in the README.
-     - The table of settings at tt and ss_cold is in the design notes (Loop step control). None within 2 ps fits two-core CI, so CI keeps trapezoidal integration at reltol 1e-3, with looser vntol and abstol, and the README states the step error beside the figures of ``make loop-converged`` (gear, reltol 1e-3). Open, listed in signoff/pending.
+     - On the first cut's schematic no setting within 2 ps fitted two-core CI (design notes, Loop step control). On the drawn line the readings scatter over a few codes instead (R31), and CI's trapezoidal integration at reltol 1e-3 reads within one code of the spread of gear at reltol 1e-3 and 5e-4 on all eight loop runs. ``make loop-converged`` runs gear at reltol 5e-4, and the README gives its readings beside CI's with the spread as the step error, -3.67 to +2.40 ps from the middle of the tight spread. Open, listed in signoff/pending (review_r23_step): the 2 ps of the budget holds only as a spread of about +/-2.4 ps at tt, and one code of 2.45 ps at ss_cold exceeds it.
    * - R24
      - pump_headroom ran at ss_cold only (116.0 mV), while pump_match gives 67.8 mV at tt and 53.4 mV at ff_hot against 100 mV.
      - serious
      - Hold the row at every corner, with units and rails set for all three.
      - pump_headroom now runs at every corner. Three recorded attempts met the margin at every corner but broke the transfer's slope match at ss_cold or its -40 C crossing, so the row is pending with the figures of the CI run (design notes, Headroom at every corner).
+
+Review of the drawn line's loop runs
+------------------------------------
+
+Once every bench simulated the drawn line, main at commit 9b06b25 was run at several step controls in the loop transient. Finding R31 comes from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R31
+     - On the drawn line the loop's reading scatters over successive codes with the step control and does not close in as the tolerance tightens: at tt and +300 ps trapezoidal integration at reltol 1e-3 and gear at reltol 5e-4 read +6.50 ps, gear at reltol 1e-3 +4.91 ps and trapezoidal at reltol 2e-3 +1.73 ps.
+     - serious
+     - CI takes the cheapest setting whose readings lie inside the tight settings' spread, or within one code of it, on all eight loop runs; ``make loop-converged`` runs gear at reltol 5e-4, and the README states the spread as the step error of the loop figures.
+     - The eight runs at trapezoidal reltol 2e-3, gear reltol 1e-3 and gear reltol 5e-4 are in the design notes (Loop step control on the drawn line). Reltol 2e-3 read two to six codes outside the spread on six runs, so CI keeps trapezoidal integration at reltol 1e-3, which reads within one code of it on all eight. ``make loop-converged`` runs gear at reltol 5e-4, and the README gives both readings and the spread. The CPU that reltol 2e-3 would have saved stays open under R22.

@@ -91,20 +91,20 @@ Every figure below comes from the `.ci/run` of commit f46cedb on a clean clone w
 
 ### Step error of the loop figures
 
-CI runs the loop transient with trapezoidal integration at reltol 1e-3, because no step control that reads within 2 ps of the converged reading fits CI on two cores (design notes, Loop step control). `make loop-converged` runs the same eight loop runs with gear integration at reltol 1e-3, whose reading at tt agrees to the code with trapezoidal integration at reltol 2.5e-4. The table gives both readings of each run from the schematic, CI's from the two-core `.ci/run` of commit a10b9f8 and the converged ones from `make loop-converged` on the tree of commit 5f94509, whose cells and loop bench are those of a10b9f8. CI's step error is the difference, at most 7.9 ps, where the budget allows 2 ps. These readings are of the first cut's schematic: `make loop-converged` has not been run on the extracted line yet, so the step error of the extracted loop runs above is not known.
+On the drawn line the loop's reading scatters over a few codes of 128 as the step control changes, instead of carrying one bias as on the first cut's schematic, so the step error of a loop figure is the spread of its readings at tight settings. CI runs the loop transient with trapezoidal integration at reltol 1e-3. `make loop-converged` runs the same eight loop runs with gear integration at reltol 5e-4, and gear at reltol 1e-3 is the second tight setting. The table gives each run's signed skew error: CI's from the `.ci/run` of commit f920187 on 8 cores, the tight settings' from trial copies of the tree at commit 9b06b25 with each setting in `benches/loop.py`, 21 runs side by side on 8 cores (-300 ps at ss_cold from the runs of the Design review of the Emetra plan, R31), all with the line extracted. Trapezoidal integration at reltol 2e-3, which took 27 to 30 % less CPU in the loop transient in the review's side-by-side runs, read two to six codes outside the tight spread on six of the eight runs, so CI keeps reltol 1e-3 (design notes, Loop step control on the drawn line).
 
-| Run | CI reading | Converged reading | Step error of CI |
-|---|---|---|---|
-| +300 ps, tt | 294.15 ps | 302.06 ps | -7.91 ps |
-| -300 ps, tt | -300.48 ps | -298.90 ps | -1.58 ps |
-| +300 ps, ss_cold | 290.85 ps | 298.18 ps | -7.33 ps |
-| -300 ps, ss_cold | -307.96 ps | -305.51 ps | -2.44 ps |
-| +300 ps, ff_hot | 304.01 ps | 304.01 ps | 0 |
-| -300 ps, ff_hot | -296.91 ps | -296.91 ps | 0 |
-| +300 ps, tt, mismatch seed 1 | 334.41 ps | 339.12 ps | -4.71 ps |
-| +300 ps, tt, mismatch seed 2 | 286.55 ps | 284.94 ps | +1.61 ps |
+| Run | CI (trapezoidal, reltol 1e-3) | Gear, reltol 1e-3 | `make loop-converged` (gear, reltol 5e-4) | CI from the middle of the tight spread |
+|---|---|---|---|---|
+| +300 ps, tt | +6.50 ps | +4.91 ps | +6.50 ps | +0.80 ps |
+| -300 ps, tt | -9.67 ps | -12.85 ps | -9.67 ps | +1.59 ps |
+| +300 ps, ss_cold | -4.06 ps | -4.06 ps | -1.62 ps | -1.22 ps |
+| -300 ps, ss_cold | -22.84 ps | -17.95 ps | -20.39 ps | -3.67 ps |
+| +300 ps, ff_hot | +6.03 ps | +6.03 ps | +8.43 ps | -1.20 ps |
+| -300 ps, ff_hot | -0.03 ps | +1.17 ps | +1.17 ps | -1.20 ps |
+| +300 ps, tt, mismatch seed 1 | +35.24 ps | +33.64 ps | +32.03 ps | +2.40 ps |
+| +300 ps, tt, mismatch seed 2 | -23.69 ps | -23.69 ps | -23.69 ps | 0 |
 
-At the converged setting the skew errors are 2.06, 1.82 and 4.01 ps at +300 ps and 1.10, 5.51 and 3.09 ps at -300 ps (tt, ss_cold, ff_hot), and the mismatch seeds read 39.1 and 15.1 ps off. Each run's split into line term and mean lead is in the design notes (Offset split of the loop).
+CI's readings lie inside the tight settings' spread on five runs and one code outside it on three. The step error of the loop figures is therefore about +/-2.4 ps at tt and ff_hot and +/-3.7 ps at ss_cold, where one code is 2.45 ps; the tight settings themselves differ by up to two codes (3.18 ps at tt and -300 ps). Each run's split into line term and mean lead is in the design notes (Offset split of the loop, and Loop step control on the drawn line).
 
 ## Running it
 
@@ -114,13 +114,15 @@ Run the loop on transistors at typical and print the skew it reads:
 
     make loop
 
+It runs `signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0` into `build/loop` and prints what that printed, which it also keeps in `build/loop.txt`: the figure line `loop_p300 tt: skew_ps=..., skew_error_ps=..., signed_error_ps=..., line_offset_ps=..., mean_lead_ps=..., ...` with the reading of +300 ps, its error and its split, and then one line for each row that `signoff sim` judged at tt, met, missed or not measured. model_agreement reads "not measured" until the model is built, so `signoff sim` exits 1, and the target's last line gives that exit status. The target itself ends with exit 0 whenever the bench gave its reading, and with exit 1 only when it gave none; the verdict, with the pending list, is `signoff run`'s. It takes about 20 CPU minutes on one core.
+
 Besides the figures, the loop bench writes `cycles.txt` into its run folder, with a row for each clk_a cycle after ring mode: t(B_d) - t(A_d) at the PFD, V_int just before the strobe and the code. Its progress lines give the CPU seconds of the ring, calibration and loop steps.
 
-Run CI's eight loop runs (+300 ps and -300 ps at each corner, and the two mismatch seeds at +300 ps) with gear integration at reltol 1e-3, the converged step control, outside CI:
+Run CI's eight loop runs (+300 ps and -300 ps at each corner, and the two mismatch seeds at +300 ps) with gear integration at reltol 5e-4, the tight step control, outside CI:
 
     make loop-converged
 
-It writes the runs into `build/converged` and what `signoff sim` printed into `build/converged.txt`. It takes about 175 CPU minutes, and it ends with an error while skew_p300_mismatch misses.
+It writes the runs into `build/converged` and what `signoff sim` printed into `build/converged.txt`. As `make loop`, it ends with exit 0 when every run gave its reading, whatever rows missed, and with exit 1 when one gave none. Seven of its eight runs took 314 CPU minutes side by side with 14 other loop runs on 8 cores (design notes, Loop step control on the drawn line), so expect about 360 CPU minutes.
 
 Draw the delay line and its half-cell into `build/gds` (`make build` does this too), and redraw the layout plots in `doc/` from them:
 
