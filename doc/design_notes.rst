@@ -326,7 +326,7 @@ Loop step control
    The ring transient was compared the same way, its 15 periods against a run at its present options. bypass=1 moved them by up to 0.113 ps at ss_cold and moved FS from 1417.0 to 1415.3 ps at tt, and vntol 1e-4 with abstol 1e-9 by 0.042, 0.118 and 0.059 ps at tt, ss_cold and ff_hot, against 0.1 ps allowed. Neither is used, so the ring keeps reltol 1e-4 and trtol 1.
 
 Loop step control on the drawn line
-   The table above is of the first cut's schematic. On the drawn line the readings no longer rank with the tolerance: they fall on successive codes of 128 and scatter over a few codes as the setting changes (Design review of the Emetra plan, R31). To choose CI's setting, the loop runs were repeated at trapezoidal integration with reltol 2e-3, the cheapest setting the review found, and at the two tight settings, gear with reltol 1e-3 and gear with reltol 5e-4 (``signoff sim signoff/emetra.toml`` of loop_p300 or loop_m300 with ``--corner`` and ``--samples 0``, and loop_p300 at tt with ``--samples 2`` for the two mismatch seeds and the nominal run; line extracted; one trial copy of the tree at commit 9b06b25 for each setting and run, with the step control added to ``benches/loop.py``; 21 runs side by side on 8 cores). CI's setting, trapezoidal with reltol 1e-3, is from the two-core ``.ci/run`` of commit f46cedb, and -300 ps at ss_cold at the last three settings from the review's runs (R31), which were pinned to one core each. The table gives each run's signed skew error in ps and, in brackets, its distance in codes from the tight settings' spread (one code is FS/7/128: 1.588 ps at tt, 1.604 and 1.579 ps on the seeds, 2.446 ps at ss_cold and 1.200 ps at ff_hot).
+   The table above is of the first cut's schematic. On the drawn line the readings no longer rank with the tolerance: they fall on successive codes of 128 and scatter over a few codes as the setting changes (Design review of the Emetra plan, R31). To choose CI's setting, the loop runs were repeated at trapezoidal integration with reltol 2e-3, the cheapest setting the review found, and at the two tight settings, gear with reltol 1e-3 and gear with reltol 5e-4 (``signoff sim signoff/emetra.toml`` of loop_p300 or loop_m300 with ``--corner`` and ``--samples 0``, and loop_p300 at tt with ``--samples 2`` for the two mismatch seeds and the nominal run; line extracted; one trial copy of the tree at commit 9b06b25 for each setting and run, with the step control added to ``benches/loop.py``; 21 runs side by side on 8 cores). CI's setting, trapezoidal with reltol 1e-3, is from the 8-core ``.ci/run`` of commit f920187, which read every loop run as the two-core run of commit f46cedb did, and -300 ps at ss_cold at the last three settings from the review's runs (R31), which were pinned to one core each. The table gives each run's signed skew error in ps and, in brackets, its distance in codes from the tight settings' spread (one code is FS/7/128: 1.588 ps at tt, 1.604 and 1.579 ps on the seeds, 2.446 ps at ss_cold and 1.200 ps at ff_hot).
 
    ===================  ========================  =====================  ================  =================  =====================
    Run                  trapezoidal 1e-3 (CI)     trapezoidal 2e-3       gear 1e-3         gear 5e-4          Tight settings' spread
@@ -341,7 +341,7 @@ Loop step control on the drawn line
    +300 ps, tt, seed 2  -23.69 (0)                -26.849 (-2)           -23.691           -23.691            -23.691
    ===================  ========================  =====================  ================  =================  =====================
 
-   The f46cedb run printed the error's size, and its sign follows from the code grid: each of its readings falls on a reading of a tight setting, or one code from one. Trapezoidal integration at reltol 2e-3 reads two to six codes outside the tight spread on six of the eight runs: at ff_hot and +300 ps it reads 7.2 ps below the spread, with the mean lead within 0.2 ps of the tight settings' and the line term 7.4 ps lower, so at that tolerance the step error sits in the lines' delays again, as R23 found on the first cut's schematic. CI's setting reads inside the spread on five runs and one code outside it on three. CI therefore keeps trapezoidal integration at reltol 1e-3. Measured from the middle of the tight spread, CI's reading lies -3.67 to +2.40 ps away (-3.67 ps at ss_cold and -300 ps, one code of 2.45 ps beyond the spread; within +/-2.4 ps at tt and ff_hot), and the tight settings differ from each other by up to two codes (3.18 ps at tt and -300 ps). That spread is the step error of the loop figures; the budget's 2 ps for the time step is met only as such a spread, not as a bias.
+   Trapezoidal integration at reltol 2e-3 reads two to six codes outside the tight spread on six of the eight runs: at ff_hot and +300 ps it reads 7.2 ps below the spread, with the mean lead within 0.2 ps of the tight settings' and the line term 7.4 ps lower, so at that tolerance the step error sits in the lines' delays again, as R23 found on the first cut's schematic. CI's setting reads inside the spread on five runs and one code outside it on three. CI therefore keeps trapezoidal integration at reltol 1e-3. Measured from the middle of the tight spread, CI's reading lies -3.67 to +2.40 ps away (-3.67 ps at ss_cold and -300 ps, one code of 2.45 ps beyond the spread; within +/-2.4 ps at tt and ff_hot), and the tight settings differ from each other by up to two codes (3.18 ps at tt and -300 ps). That spread is the step error of the loop figures; the budget's 2 ps for the time step is met only as such a spread, not as a bias.
 
    The lines' term and the mean lead of these runs, in ps (line term, then mean lead):
 
@@ -422,6 +422,28 @@ CPU time
    A loop run still misses the architecture's 12 minutes at every corner, and ss_cold by 4.7 minutes, so it stays on the pending list (review_r10_cpu).
 
    The ``.ci/run`` of commit 6232dba, with the same loop cells as a10b9f8 and the new benches halfcell_sigma and map_window, took 81.5 minutes and 161.0 CPU minutes on two cores under the same conditions, with loop runs of 12.9 to 24.1 CPU minutes (24.1 at ss_cold and +300 ps) and the same loop readings. The loop's CPU time varies between runs of the same deck by up to about a half, so only CPU time measured side by side counts as a lever's effect.
+
+   With the drawn line in every bench, the table gives each bench's CPU minutes a run: the loop runs from the two-core ``.ci/run`` of commit 3e202e2 (trapezoidal integration at reltol 1e-3, ``cpu_minutes`` of each run), the benches that simulate the drawn line from single runs on the tree of that commit with the 8-core ``.ci/run`` of commit f920187 on six of the other cores (``signoff sim`` at tt, ``--samples 0``, or ``--samples 2`` for halfcell_sigma, and at ss_cold for map_window; user CPU from ``/usr/bin/time``), the drawn line's checks from the check times that ``signoff run signoff/delay_line.toml`` printed in that 8-core run, and the benches without the line from the table above.
+
+   ============================================================  ==========  =================  ==================  ========================
+   Bench                                                         Runs in CI  CPU minutes a run  CPU minutes in CI   Source
+   ============================================================  ==========  =================  ==================  ========================
+   loop_p300, loop_m300 at tt                                    2           15.91, 14.54       30.5                two-core CI of 3e202e2
+   loop_p300, loop_m300 at ss_cold                               2           20.14, 21.25       41.4                two-core CI of 3e202e2
+   loop_p300, loop_m300 at ff_hot                                2           14.90, 16.14       31.0                two-core CI of 3e202e2
+   loop_p300, two mismatch seeds                                 2           23.64, 23.01       46.7                two-core CI of 3e202e2
+   halfcell_sigma (drawn half-cells), a seed                     2           1.20               2.4                 single run at tt
+   line_add (drawn line)                                         1           1.91               1.9                 single run at tt
+   ring_div (drawn line), a temperature                          6           0.69 at tt         about 4.1           single run at tt
+   map_window (drawn line)                                       1           1.12               1.1                 single run at ss_cold
+   delay_line: DRC, LVS, extraction, line_fs                     1           about 0.4          about 0.4           8-core CI of f920187
+   pump_transfer                                                 5           3.33               16.7                earlier table, schematic
+   pump_zero_trims, pump_zero                                    13          0.69, 0.27         5.6                 earlier table, schematic
+   quant_decide, pfd_reset and the other block benches           21          0.01 to 0.58       3.3                 earlier table, schematic
+   Whole .ci/run, two cores                                      1                              188.7 (95.2 min)    two-core CI of 3e202e2
+   ============================================================  ==========  =================  ==================  ========================
+
+   The loop runs took 149.5 CPU minutes in all, against 169.6 in the two-core run of commit f46cedb with the same decks and readings, so a loop run's CPU time moves by up to a fifth between two quiet runs of the same deck. Every loop run still misses the architecture's 12 minutes, halfcell_sigma misses its 1 minute a seed by 0.2 minutes and line_add the 1 minute of every other block bench by 0.9 minutes; they stay on the pending list (review_r10_cpu).
 
    ``halfcell_sigma`` on the extracted half-cells ran its transient to 22 ns, while its last measured edge, the second falling edge at the end of each chain, comes at about 16.5 ns at tt. Side by side (``signoff sim signoff/emetra.toml halfcell_sigma --corner tt --samples 2``, extracted half-cells, a trial copy of the tree at commit 9b06b25 for each deck, 21 loop trial runs sharing 8 cores, user CPU from ``/usr/bin/time`` for both seeds), the deck as it was took 193.5 CPU s, and stopping at 18 ns 160.8 s with every printed figure the same to five digits. Without a ceiling in the ``.tran`` line ngspice kept 5 ps, its default ceiling where the print step is below a fiftieth of the span, and took the same 160.2 s. A 20 ps ceiling took 78.4 s but moved the mean increment by 0.9 ps and full scale by 12 ps, and a 50 ps ceiling 46.5 s with the increment 5 to 7 ps off, so the deck now stops at 18 ns and keeps its 5 ps ceiling.
 

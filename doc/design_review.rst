@@ -177,7 +177,7 @@ Once the loop read within 10 ps at every corner, main at commit 58fd9e5 was run 
      - CI took 103.2 minutes on two cores, against the 120 minutes at which it stops, before the model, the drawn line, the calibration bench and the flow.
      - fatal
      - Take every lever that moves no figure by more than 1 ps (0.1 ps for ring periods), measured side by side, and budget each bench still to come (Emetra architecture, Budgets).
-     - Open. The ``.ci/run`` of commit a10b9f8 took 71.1 minutes and 141.8 CPU minutes under ``taskset -c 0,1``; with the drawn line in every bench that of commit f46cedb took 98.3 minutes and 195.0 CPU minutes. Trapezoidal integration at reltol 2e-3, the lever that would have brought it to about 85 minutes, read outside the tight step controls' spread on six of eight loop runs (R31), and halfcell_sigma now stops after its last measured edge with the same figures; each bench's CPU minutes on the drawn line are in the design notes (CPU time). A loop run still takes more than the 12 CPU minutes of the budget; both are listed in signoff/pending (review_r10_cpu).
+     - Open. The ``.ci/run`` of commit a10b9f8 took 71.1 minutes and 141.8 CPU minutes under ``taskset -c 0,1``; with the drawn line in every bench that of commit f46cedb took 98.3 minutes and 195.0 CPU minutes, and that of commit 3e202e2 95.2 minutes and 188.7 CPU minutes with the same figures (39.4 minutes on 8 cores for commit f920187), against the 85 minutes of the fix. Trapezoidal integration at reltol 2e-3, the lever that would have brought it to about 85 minutes, read outside the tight step controls' spread on six of eight loop runs (R31), and halfcell_sigma now stops after its last measured edge with the same figures; each bench's CPU minutes on the drawn line are in the design notes (CPU time). A loop run still takes more than the 12 CPU minutes of the budget; both are listed in signoff/pending (review_r10_cpu).
    * - R23
      - CI's loop transient (trapezoidal, reltol 1e-3) reads +300 ps 7.9 ps below the converged 302.06 ps at tt, and 7.3 ps below at ss_cold, against the budget's 2 ps.
      - serious

@@ -49,7 +49,7 @@ The plots are made by `doc/plot_layout.py` from `build/gds`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit f46cedb on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine), through `signoff run -j 2` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 98.3 minutes and 195.0 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line with every other block as its schematic, and the other rows are schematic alone. `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 28 of 51 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every figure below comes from the `.ci/run` of commit 3e202e2 on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine), through `signoff run -j 2` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 95.2 minutes and 188.7 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The `.ci/run` of commit f920187, whose benches are those of 3e202e2, took 39.4 minutes and 196.5 CPU minutes on 8 cores (six runs at a time) with every figure the same, and so did the two-core run of commit f46cedb before it (98.3 minutes, 195.0 CPU minutes). The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line with every other block as its schematic, and the other rows are schematic alone. `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 28 of 51 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -59,8 +59,9 @@ Every figure below comes from the `.ci/run` of commit f46cedb on a clean clone w
 | Range, FS/2 from the transistor ring (line extracted) | at least 700 ps | 711.45 ps | | | met |
 | Quantization, FS/7/128 (line extracted) | at most 1.6 ps | 1.588 ps | | | met |
 | Power while converting (line extracted) | at most 3 mW | 2.20 mW | | | met |
-| CPU time of one loop run, +300 and -300 ps (line extracted) | 12 min (budget) | 22.6 and 19.8 min (seeds 18.9 and 18.2 min) | 30.1 and 22.6 min | 21.2 and 16.2 min | not met, pending |
-| Wall time of `.ci/run` on two cores | at most 100 min | 98.3 min (195.0 CPU min) | | | met |
+| CPU time of one loop run, +300 and -300 ps (line extracted) | 12 min (budget) | 15.9 and 14.5 min (seeds 23.6 and 23.0 min) | 20.1 and 21.3 min | 14.9 and 16.1 min | not met, pending |
+| Wall time of `.ci/run` on two cores | at most 100 min | 95.2 min (188.7 CPU min) | | | met |
+| Same, room for the model, the calibration bench and the flow (Design review of the Emetra plan, R22) | at most 85 min | 95.2 min | | | not met, pending |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
 | Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.7 deg | 115.9 deg | 96.3 deg | met |
 | Phase margin in reset, OTA as a follower | at least 55 deg | 56.4 deg | 87.3 deg | 55.8 deg | met |
@@ -114,7 +115,7 @@ Run the loop on transistors at typical and print the skew it reads:
 
     make loop
 
-It runs `signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0` into `build/loop` and prints what that printed, which it also keeps in `build/loop.txt`: the figure line `loop_p300 tt: skew_ps=..., skew_error_ps=..., signed_error_ps=..., line_offset_ps=..., mean_lead_ps=..., ...` with the reading of +300 ps, its error and its split, and then one line for each row that `signoff sim` judged at tt, met, missed or not measured. model_agreement reads "not measured" until the model is built, so `signoff sim` exits 1, and the target's last line gives that exit status. The target itself ends with exit 0 whenever the bench gave its reading, and with exit 1 only when it gave none; the verdict, with the pending list, is `signoff run`'s. It takes about 20 CPU minutes on one core.
+It runs `signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0` into `build/loop` and prints what that printed, which it also keeps in `build/loop.txt`: the figure line `loop_p300 tt: skew_ps=..., skew_error_ps=..., signed_error_ps=..., line_offset_ps=..., mean_lead_ps=..., ...` with the reading of +300 ps, its error and its split, and then one line for each row that `signoff sim` judged at tt, met, missed or not measured. model_agreement reads "not measured" until the model is built, so `signoff sim` exits 1, and the target's last line gives that exit status. The target itself ends with exit 0 whenever the bench gave its reading, and with exit 1 only when it gave none; the verdict, with the pending list, is `signoff run`'s. It takes about 16 CPU minutes on one core (15.9 in the two-core `.ci/run` of commit 3e202e2).
 
 Besides the figures, the loop bench writes `cycles.txt` into its run folder, with a row for each clk_a cycle after ring mode: t(B_d) - t(A_d) at the PFD, V_int just before the strobe and the code. Its progress lines give the CPU seconds of the ring, calibration and loop steps.
 
