@@ -50,16 +50,18 @@ signoff:
 		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
+# Fail unless FILE holds a figure line with skew_ps for each run: $(call readings,FILE,RUNS)
+readings = for run in $(2); do \
+		grep -q "^$$run .*skew_ps=" $(1) || { echo "make $@: no reading from $$run"; exit 1; }; \
+	done; echo "make $@: every run gave its reading; signoff sim exited $$status, 1 where a row above missed"
+
 # Run the loop at typical, print the skew it reads and signoff sim's judgement of each row at tt.
 # A missed row is printed and does not fail the target, because the verdict with signoff/pending is
 # signoff run's; the target fails only when the bench gave no reading.
 loop:
 	mkdir -p build
 	signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0 --out build/loop > build/loop.txt 2>&1; \
-		status=$$?; cat build/loop.txt; \
-		if grep -q '^loop_p300 tt: .*skew_ps=' build/loop.txt; then \
-			echo "make loop: the bench gave its reading; signoff sim exited $$status, 1 where a row above missed"; \
-		else echo "make loop: the bench gave no reading"; exit 1; fi
+		status=$$?; cat build/loop.txt; $(call readings,build/loop.txt,"loop_p300 tt:")
 
 # Run CI's eight loop runs with gear integration at reltol 5e-4, outside CI, and keep what they print.
 # As in make loop, a missed row does not fail the target; it fails when a run gave no reading.
@@ -68,11 +70,8 @@ LOOP_RUNS := "loop_p300 tt:" "loop_m300 tt:" "loop_p300 ss_cold:" "loop_m300 ss_
 loop-converged:
 	mkdir -p build
 	EMETRA_LOOP_STEP=converged signoff sim -j $(SIGNOFF_JOBS) signoff/emetra.toml loop_p300 loop_m300 \
-		--out build/converged > build/converged.txt 2>&1; status=$$?; cat build/converged.txt; \
-		for run in $(LOOP_RUNS); do \
-			grep -q "^$$run .*skew_ps=" build/converged.txt || { echo "make loop-converged: no reading from $$run"; exit 1; }; \
-		done; \
-		echo "make loop-converged: every run gave its reading; signoff sim exited $$status, 1 where a row above missed"
+		--out build/converged > build/converged.txt 2>&1; \
+		status=$$?; cat build/converged.txt; $(call readings,build/converged.txt,$(LOOP_RUNS))
 
 # Run each block's shortest bench at the four crossings, outside CI, nominal devices only
 CROSSINGS := ss_cold:-40 ff_hot_low_supply:125 ss_cold_low_passives:-40 ff_hot_high_passives:125
