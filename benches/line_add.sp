@@ -9,25 +9,29 @@
 vdd vdd 0 {vdd}
 
 * Drive the clock through a kit inverter
-vclk clk_src 0 pwl(0.000n {vdd} 0.300n {vdd} 0.350n 0 2.450n 0 2.500n {vdd} 4.600n {vdd} 4.650n 0 6.850n 0 6.900n {vdd} 9.100n {vdd} 9.150n 0 11.350n 0 11.400n {vdd} 13.600n {vdd} 13.650n 0 15.850n 0 15.900n {vdd} 18.100n {vdd} 18.150n 0 20.350n 0 20.400n {vdd} 22.600n {vdd} 22.650n 0 24.850n 0 24.900n {vdd} 27.100n {vdd} 27.150n 0 29.350n 0 29.400n {vdd} 31.600n {vdd} 31.650n 0 33.850n 0 33.900n {vdd} 36.100n {vdd} 36.150n 0 38.350n 0 38.400n {vdd} 40.600n {vdd} 40.650n 0 42.850n 0 42.900n {vdd} 45.100n {vdd} 45.150n 0 47.350n 0 47.400n {vdd} 49.600n {vdd} 49.650n 0 51.850n 0 51.900n {vdd} 54.100n {vdd} 54.150n 0 56.350n 0 56.400n {vdd} 58.600n {vdd} 58.650n 0 60.850n 0 60.900n {vdd} 63.100n {vdd} 63.150n 0 65.350n 0 65.400n {vdd} 67.600n {vdd} 67.650n 0 71.150n 0 71.200n {vdd} 74.700n {vdd} 74.750n 0 78.150n 0 78.200n {vdd} 81.600n {vdd} 81.650n 0 85.050n 0 85.100n {vdd} 88.500n {vdd} 88.550n 0 91.950n 0 92.000n {vdd} 95.400n {vdd} 95.450n 0 98.550n 0 98.600n {vdd})
+* The divider on out toggles on each rising edge and loads out differently in its two states,
+* so the line's delay alternates by 0.7 ps from edge to edge at tt: every difference below is
+* taken between edges of the same divider phase. Edges 1 and 2 are both all bypassed, one a phase,
+* and each all-but-one setting runs two edges, of which the second is measured.
+vclk clk_src 0 pwl(0.000n {vdd} 0.300n {vdd} 0.350n 0 2.450n 0 2.500n {vdd} 4.800n {vdd} 4.850n 0 6.950n 0 7.000n {vdd} 9.300n {vdd} 9.350n 0 11.450n 0 11.500n {vdd} 13.800n {vdd} 13.850n 0 15.950n 0 16.000n {vdd} 18.300n {vdd} 18.350n 0 20.450n 0 20.500n {vdd} 22.800n {vdd} 22.850n 0 24.950n 0 25.000n {vdd} 27.300n {vdd} 27.350n 0 29.450n 0 29.500n {vdd} 31.800n {vdd} 31.850n 0 33.950n 0 34.000n {vdd} 36.300n {vdd} 36.350n 0 38.450n 0 38.500n {vdd} 40.800n {vdd} 40.850n 0 42.950n 0 43.000n {vdd} 45.300n {vdd} 45.350n 0 47.450n 0 47.500n {vdd} 49.800n {vdd} 49.850n 0 51.950n 0 52.000n {vdd} 54.300n {vdd} 54.350n 0 56.450n 0 56.500n {vdd} 58.800n {vdd} 58.850n 0 60.950n 0 61.000n {vdd} 63.300n {vdd} 63.350n 0 65.450n 0 65.500n {vdd} 67.800n {vdd} 67.850n 0 69.950n 0 70.000n {vdd} 72.300n {vdd} 72.350n 0 75.800n 0 75.850n {vdd} 79.300n {vdd} 79.350n 0 82.800n 0 82.850n {vdd} 86.300n {vdd} 86.350n 0 89.800n 0 89.850n {vdd} 93.300n {vdd} 93.350n 0 96.800n 0 96.850n {vdd} 100.300n {vdd} 100.350n 0 103.800n 0 103.850n {vdd} 107.300n {vdd} 107.350n 0 110.800n 0 110.850n {vdd} 114.300n {vdd} 114.350n 0 117.800n 0 117.850n {vdd} 121.300n {vdd} 121.350n 0 124.800n 0 124.850n {vdd})
 xclkp clk clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xclkn clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Step the enables while the line is static
-ven0 en0_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n 0 8.700n 0 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n {vdd} 81.200n {vdd} 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven1 en1_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n 0 13.200n 0 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven2 en2_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n 0 17.700n 0 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven3 en3_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n 0 22.200n 0 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven4 en4_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n 0 26.700n 0 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven5 en5_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n 0 31.200n 0 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven6 en6_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n 0 35.700n 0 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n {vdd} 88.100n {vdd} 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n 0 185.200n 0 185.250n {vdd})
-ven7 en7_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n 0 40.200n 0 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven8 en8_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n 0 44.700n 0 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven9 en9_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n 0 49.200n 0 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven10 en10_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n 0 53.700n 0 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n {vdd} 101.300n {vdd} 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven11 en11_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n 0 58.200n 0 58.250n {vdd} 62.700n {vdd} 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven12 en12_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n 0 62.700n 0 62.750n {vdd} 67.200n {vdd} 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n 0 95.000n 0 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
-ven13 en13_src 0 pwl(0.000n {vdd} 4.200n {vdd} 4.250n {vdd} 8.700n {vdd} 8.750n {vdd} 13.200n {vdd} 13.250n {vdd} 17.700n {vdd} 17.750n {vdd} 22.200n {vdd} 22.250n {vdd} 26.700n {vdd} 26.750n {vdd} 31.200n {vdd} 31.250n {vdd} 35.700n {vdd} 35.750n {vdd} 40.200n {vdd} 40.250n {vdd} 44.700n {vdd} 44.750n {vdd} 49.200n {vdd} 49.250n {vdd} 53.700n {vdd} 53.750n {vdd} 58.200n {vdd} 58.250n {vdd} 62.700n {vdd} 62.750n 0 67.200n 0 67.250n 0 74.300n 0 74.350n 0 81.200n 0 81.250n 0 88.100n 0 88.150n {vdd} 95.000n {vdd} 95.050n 0 101.300n 0 101.350n {vdd} 149.200n {vdd} 149.250n {vdd})
+* Step the enables while the line is static: none, none, each cell alone, all, all but 0, 6 and 13 (two edges each), code 5
+ven0 en0_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n 0 13.400n 0 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n {vdd} 85.900n {vdd} 85.950n {vdd} 92.900n {vdd} 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven1 en1_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n 0 17.900n 0 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven2 en2_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n 0 22.400n 0 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven3 en3_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n 0 26.900n 0 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n {vdd} 127.550n {vdd} 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven4 en4_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n 0 31.400n 0 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven5 en5_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n 0 35.900n 0 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven6 en6_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n 0 40.400n 0 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n {vdd} 99.900n {vdd} 99.950n {vdd} 106.900n {vdd} 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n {vdd} 127.550n {vdd} 127.600n 0 211.450n 0 211.500n {vdd})
+ven7 en7_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n 0 44.900n 0 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven8 en8_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n 0 49.400n 0 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n {vdd} 127.550n {vdd} 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven9 en9_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n 0 53.900n 0 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven10 en10_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n 0 58.400n 0 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n {vdd} 127.550n {vdd} 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven11 en11_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n 0 62.900n 0 62.950n {vdd} 67.400n {vdd} 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven12 en12_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n 0 67.400n 0 67.450n {vdd} 71.900n {vdd} 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n 0 113.900n 0 113.950n 0 120.900n 0 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
+ven13 en13_src 0 pwl(0.000n {vdd} 4.400n {vdd} 4.450n {vdd} 8.900n {vdd} 8.950n {vdd} 13.400n {vdd} 13.450n {vdd} 17.900n {vdd} 17.950n {vdd} 22.400n {vdd} 22.450n {vdd} 26.900n {vdd} 26.950n {vdd} 31.400n {vdd} 31.450n {vdd} 35.900n {vdd} 35.950n {vdd} 40.400n {vdd} 40.450n {vdd} 44.900n {vdd} 44.950n {vdd} 49.400n {vdd} 49.450n {vdd} 53.900n {vdd} 53.950n {vdd} 58.400n {vdd} 58.450n {vdd} 62.900n {vdd} 62.950n {vdd} 67.400n {vdd} 67.450n 0 71.900n 0 71.950n 0 78.900n 0 78.950n 0 85.900n 0 85.950n 0 92.900n 0 92.950n 0 99.900n 0 99.950n 0 106.900n 0 106.950n {vdd} 113.900n {vdd} 113.950n {vdd} 120.900n {vdd} 120.950n 0 127.550n 0 127.600n {vdd} 211.450n {vdd} 211.500n {vdd})
 xen0p en0 en0_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen0n en0 en0_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen1p en1 en1_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -58,9 +62,9 @@ xen13p en13 en13_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xen13n en13 en13_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Start and stop the ring twice, cell 6 alone and then all bypassed
-* Keep each window 80 ns long, because 19 laps of the one-cell ring take about 73 ns at ss_cold
+* Keep each window 80 ns long, because 19 laps of the one-cell ring take about 70 ns at ss_cold
 * Keep 7 ns between the windows, so the slow line drains before the restart and the bypass ring carries one pulse
-vring ring_src 0 pwl(0.000n {vdd} 101.900n {vdd} 101.950n 0 181.900n 0 181.950n {vdd} 188.900n {vdd} 188.950n 0 268.900n 0 268.950n {vdd})
+vring ring_src 0 pwl(0.000n {vdd} 128.150n {vdd} 128.200n 0 208.150n 0 208.200n {vdd} 215.150n {vdd} 215.200n 0 295.150n 0 295.200n {vdd})
 xringp ring_en ring_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xringn ring_en ring_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -78,7 +82,7 @@ xstbn stb out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * Wire estimate
 cwire out 0 8f
 
-.tran 4p 269.1n
+.tran 4p 295.35n
 
 .control
 set num_threads=1
@@ -87,85 +91,87 @@ run
 * Take the threshold from the supply
 let half = v(vdd)[0] / 2
 
-* Measure each configuration
+* Measure each configuration: dr0 and dr0b are the all-bypassed edges of the two divider phases
 meas tran dr0 trig v(clk) val=$&half rise=1 targ v(out) val=$&half rise=1 > /dev/null
 meas tran df0 trig v(clk) val=$&half fall=1 targ v(out) val=$&half fall=1 > /dev/null
-meas tran dr1 trig v(clk) val=$&half rise=2 targ v(out) val=$&half rise=2 > /dev/null
-meas tran df1 trig v(clk) val=$&half fall=2 targ v(out) val=$&half fall=2 > /dev/null
-meas tran dr2 trig v(clk) val=$&half rise=3 targ v(out) val=$&half rise=3 > /dev/null
-meas tran df2 trig v(clk) val=$&half fall=3 targ v(out) val=$&half fall=3 > /dev/null
-meas tran dr3 trig v(clk) val=$&half rise=4 targ v(out) val=$&half rise=4 > /dev/null
-meas tran df3 trig v(clk) val=$&half fall=4 targ v(out) val=$&half fall=4 > /dev/null
-meas tran dr4 trig v(clk) val=$&half rise=5 targ v(out) val=$&half rise=5 > /dev/null
-meas tran df4 trig v(clk) val=$&half fall=5 targ v(out) val=$&half fall=5 > /dev/null
-meas tran dr5 trig v(clk) val=$&half rise=6 targ v(out) val=$&half rise=6 > /dev/null
-meas tran df5 trig v(clk) val=$&half fall=6 targ v(out) val=$&half fall=6 > /dev/null
-meas tran dr6 trig v(clk) val=$&half rise=7 targ v(out) val=$&half rise=7 > /dev/null
-meas tran df6 trig v(clk) val=$&half fall=7 targ v(out) val=$&half fall=7 > /dev/null
-meas tran dr7 trig v(clk) val=$&half rise=8 targ v(out) val=$&half rise=8 > /dev/null
-meas tran df7 trig v(clk) val=$&half fall=8 targ v(out) val=$&half fall=8 > /dev/null
-meas tran dr8 trig v(clk) val=$&half rise=9 targ v(out) val=$&half rise=9 > /dev/null
-meas tran df8 trig v(clk) val=$&half fall=9 targ v(out) val=$&half fall=9 > /dev/null
-meas tran dr9 trig v(clk) val=$&half rise=10 targ v(out) val=$&half rise=10 > /dev/null
-meas tran df9 trig v(clk) val=$&half fall=10 targ v(out) val=$&half fall=10 > /dev/null
-meas tran dr10 trig v(clk) val=$&half rise=11 targ v(out) val=$&half rise=11 > /dev/null
-meas tran df10 trig v(clk) val=$&half fall=11 targ v(out) val=$&half fall=11 > /dev/null
-meas tran dr11 trig v(clk) val=$&half rise=12 targ v(out) val=$&half rise=12 > /dev/null
-meas tran df11 trig v(clk) val=$&half fall=12 targ v(out) val=$&half fall=12 > /dev/null
-meas tran dr12 trig v(clk) val=$&half rise=13 targ v(out) val=$&half rise=13 > /dev/null
-meas tran df12 trig v(clk) val=$&half fall=13 targ v(out) val=$&half fall=13 > /dev/null
-meas tran dr13 trig v(clk) val=$&half rise=14 targ v(out) val=$&half rise=14 > /dev/null
-meas tran df13 trig v(clk) val=$&half fall=14 targ v(out) val=$&half fall=14 > /dev/null
-meas tran dr14 trig v(clk) val=$&half rise=15 targ v(out) val=$&half rise=15 > /dev/null
-meas tran df14 trig v(clk) val=$&half fall=15 targ v(out) val=$&half fall=15 > /dev/null
-meas tran dr15 trig v(clk) val=$&half rise=16 targ v(out) val=$&half rise=16 > /dev/null
-meas tran df15 trig v(clk) val=$&half fall=16 targ v(out) val=$&half fall=16 > /dev/null
-meas tran dr16 trig v(clk) val=$&half rise=17 targ v(out) val=$&half rise=17 > /dev/null
-meas tran df16 trig v(clk) val=$&half fall=17 targ v(out) val=$&half fall=17 > /dev/null
-meas tran dr17 trig v(clk) val=$&half rise=18 targ v(out) val=$&half rise=18 > /dev/null
-meas tran df17 trig v(clk) val=$&half fall=18 targ v(out) val=$&half fall=18 > /dev/null
-meas tran dr18 trig v(clk) val=$&half rise=19 targ v(out) val=$&half rise=19 > /dev/null
-meas tran df18 trig v(clk) val=$&half fall=19 targ v(out) val=$&half fall=19 > /dev/null
-meas tran dr19 trig v(clk) val=$&half rise=20 targ v(out) val=$&half rise=20 > /dev/null
-meas tran df19 trig v(clk) val=$&half fall=20 targ v(out) val=$&half fall=20 > /dev/null
+meas tran dr0b trig v(clk) val=$&half rise=2 targ v(out) val=$&half rise=2 > /dev/null
+meas tran df0b trig v(clk) val=$&half fall=2 targ v(out) val=$&half fall=2 > /dev/null
+meas tran dr1 trig v(clk) val=$&half rise=3 targ v(out) val=$&half rise=3 > /dev/null
+meas tran df1 trig v(clk) val=$&half fall=3 targ v(out) val=$&half fall=3 > /dev/null
+meas tran dr2 trig v(clk) val=$&half rise=4 targ v(out) val=$&half rise=4 > /dev/null
+meas tran df2 trig v(clk) val=$&half fall=4 targ v(out) val=$&half fall=4 > /dev/null
+meas tran dr3 trig v(clk) val=$&half rise=5 targ v(out) val=$&half rise=5 > /dev/null
+meas tran df3 trig v(clk) val=$&half fall=5 targ v(out) val=$&half fall=5 > /dev/null
+meas tran dr4 trig v(clk) val=$&half rise=6 targ v(out) val=$&half rise=6 > /dev/null
+meas tran df4 trig v(clk) val=$&half fall=6 targ v(out) val=$&half fall=6 > /dev/null
+meas tran dr5 trig v(clk) val=$&half rise=7 targ v(out) val=$&half rise=7 > /dev/null
+meas tran df5 trig v(clk) val=$&half fall=7 targ v(out) val=$&half fall=7 > /dev/null
+meas tran dr6 trig v(clk) val=$&half rise=8 targ v(out) val=$&half rise=8 > /dev/null
+meas tran df6 trig v(clk) val=$&half fall=8 targ v(out) val=$&half fall=8 > /dev/null
+meas tran dr7 trig v(clk) val=$&half rise=9 targ v(out) val=$&half rise=9 > /dev/null
+meas tran df7 trig v(clk) val=$&half fall=9 targ v(out) val=$&half fall=9 > /dev/null
+meas tran dr8 trig v(clk) val=$&half rise=10 targ v(out) val=$&half rise=10 > /dev/null
+meas tran df8 trig v(clk) val=$&half fall=10 targ v(out) val=$&half fall=10 > /dev/null
+meas tran dr9 trig v(clk) val=$&half rise=11 targ v(out) val=$&half rise=11 > /dev/null
+meas tran df9 trig v(clk) val=$&half fall=11 targ v(out) val=$&half fall=11 > /dev/null
+meas tran dr10 trig v(clk) val=$&half rise=12 targ v(out) val=$&half rise=12 > /dev/null
+meas tran df10 trig v(clk) val=$&half fall=12 targ v(out) val=$&half fall=12 > /dev/null
+meas tran dr11 trig v(clk) val=$&half rise=13 targ v(out) val=$&half rise=13 > /dev/null
+meas tran df11 trig v(clk) val=$&half fall=13 targ v(out) val=$&half fall=13 > /dev/null
+meas tran dr12 trig v(clk) val=$&half rise=14 targ v(out) val=$&half rise=14 > /dev/null
+meas tran df12 trig v(clk) val=$&half fall=14 targ v(out) val=$&half fall=14 > /dev/null
+meas tran dr13 trig v(clk) val=$&half rise=15 targ v(out) val=$&half rise=15 > /dev/null
+meas tran df13 trig v(clk) val=$&half fall=15 targ v(out) val=$&half fall=15 > /dev/null
+meas tran dr14 trig v(clk) val=$&half rise=16 targ v(out) val=$&half rise=16 > /dev/null
+meas tran df14 trig v(clk) val=$&half fall=16 targ v(out) val=$&half fall=16 > /dev/null
+meas tran dr15 trig v(clk) val=$&half rise=17 targ v(out) val=$&half rise=17 > /dev/null
+meas tran df15 trig v(clk) val=$&half fall=17 targ v(out) val=$&half fall=17 > /dev/null
+meas tran dr16 trig v(clk) val=$&half rise=19 targ v(out) val=$&half rise=19 > /dev/null
+meas tran df16 trig v(clk) val=$&half fall=19 targ v(out) val=$&half fall=19 > /dev/null
+meas tran dr17 trig v(clk) val=$&half rise=21 targ v(out) val=$&half rise=21 > /dev/null
+meas tran df17 trig v(clk) val=$&half fall=21 targ v(out) val=$&half fall=21 > /dev/null
+meas tran dr18 trig v(clk) val=$&half rise=23 targ v(out) val=$&half rise=23 > /dev/null
+meas tran df18 trig v(clk) val=$&half fall=23 targ v(out) val=$&half fall=23 > /dev/null
+meas tran dr19 trig v(clk) val=$&half rise=24 targ v(out) val=$&half rise=24 > /dev/null
+meas tran df19 trig v(clk) val=$&half fall=24 targ v(out) val=$&half fall=24 > /dev/null
 
 * Average 16 ring periods
-meas tran ring6_a when v(out)=$&half rise=3 td=101.900n > /dev/null
-meas tran ring6_b when v(out)=$&half rise=19 td=101.900n > /dev/null
-meas tran ring0_a when v(out)=$&half rise=3 td=188.900n > /dev/null
-meas tran ring0_b when v(out)=$&half rise=19 td=188.900n > /dev/null
+meas tran ring6_a when v(out)=$&half rise=3 td=128.150n > /dev/null
+meas tran ring6_b when v(out)=$&half rise=19 td=128.150n > /dev/null
+meas tran ring0_a when v(out)=$&half rise=3 td=215.150n > /dev/null
+meas tran ring0_b when v(out)=$&half rise=19 td=215.150n > /dev/null
 
 * Sum the single increments
 let inc_r = 0
 let inc_f = 0
 let inc_r = inc_r + dr1 - dr0
 let inc_f = inc_f + df1 - df0
-let inc_r = inc_r + dr2 - dr0
-let inc_f = inc_f + df2 - df0
+let inc_r = inc_r + dr2 - dr0b
+let inc_f = inc_f + df2 - df0b
 let inc_r = inc_r + dr3 - dr0
 let inc_f = inc_f + df3 - df0
-let inc_r = inc_r + dr4 - dr0
-let inc_f = inc_f + df4 - df0
+let inc_r = inc_r + dr4 - dr0b
+let inc_f = inc_f + df4 - df0b
 let inc_r = inc_r + dr5 - dr0
 let inc_f = inc_f + df5 - df0
-let inc_r = inc_r + dr6 - dr0
-let inc_f = inc_f + df6 - df0
+let inc_r = inc_r + dr6 - dr0b
+let inc_f = inc_f + df6 - df0b
 let inc_r = inc_r + dr7 - dr0
 let inc_f = inc_f + df7 - df0
-let inc_r = inc_r + dr8 - dr0
-let inc_f = inc_f + df8 - df0
+let inc_r = inc_r + dr8 - dr0b
+let inc_f = inc_f + df8 - df0b
 let inc_r = inc_r + dr9 - dr0
 let inc_f = inc_f + df9 - df0
-let inc_r = inc_r + dr10 - dr0
-let inc_f = inc_f + df10 - df0
+let inc_r = inc_r + dr10 - dr0b
+let inc_f = inc_f + df10 - df0b
 let inc_r = inc_r + dr11 - dr0
 let inc_f = inc_f + df11 - df0
-let inc_r = inc_r + dr12 - dr0
-let inc_f = inc_f + df12 - df0
+let inc_r = inc_r + dr12 - dr0b
+let inc_f = inc_f + df12 - df0b
 let inc_r = inc_r + dr13 - dr0
 let inc_f = inc_f + df13 - df0
-let inc_r = inc_r + dr14 - dr0
-let inc_f = inc_f + df14 - df0
+let inc_r = inc_r + dr14 - dr0b
+let inc_f = inc_f + df14 - df0b
 let inc_rise_ps = inc_r / 14 * 1e12
 let inc_fall_ps = inc_f / 14 * 1e12
 let d_none_ns = dr0 * 1e9
@@ -173,7 +179,7 @@ let d_none_ns = dr0 * 1e9
 * Compare alone with all others enabled
 let dev0 = abs((dr1 - dr0) - (dr15 - dr16))
 let dev6 = abs((dr7 - dr0) - (dr15 - dr17))
-let dev13 = abs((dr14 - dr0) - (dr15 - dr18))
+let dev13 = abs((dr14 - dr0b) - (dr15 - dr18))
 let r1_dev_ps = dev0
 if dev6 > r1_dev_ps
   let r1_dev_ps = dev6
@@ -184,8 +190,8 @@ end
 let r1_dev_ps = r1_dev_ps * 1e12
 
 * Check a scattered code 5 set
-let code5_sum = dr14 + dr1 + dr8 + dr6 + dr12 + dr3 + dr10 + dr5 + dr13 + dr2 - 10 * dr0
-let r1_code5_dev_ps = abs(dr19 - dr0 - code5_sum) * 1e12
+let code5_sum = dr14 + dr1 + dr8 + dr6 + dr12 + dr3 + dr10 + dr5 + dr13 + dr2 - 4 * dr0 - 6 * dr0b
+let r1_code5_dev_ps = abs(dr19 - dr0b - code5_sum) * 1e12
 
 * Compare the ring increment of cell 6
 let ring_inc = ((ring6_b - ring6_a) - (ring0_b - ring0_a)) / 16
@@ -196,10 +202,10 @@ print inc_rise_ps inc_fall_ps d_none_ns r1_dev_ps r1_code5_dev_ps
 
 * Withhold the ring figure when its 16 laps overran a window, so a slower ring fails the run rather than misreads
 let overrun = 0
-if ring6_b > 181.9e-9
+if ring6_b > 208.15e-9
   let overrun = 1
 end
-if ring0_b > 268.9e-9
+if ring0_b > 295.15e-9
   let overrun = 1
 end
 if overrun > 0

@@ -282,6 +282,29 @@ With the line drawn and extracted, ``line_add`` and ``ring_div`` ran again at th
 
 The divided ring stays under 200 MHz and one pulse travels the ring at every crossing. The rising and falling increments at ss_cold lie 104.5 ps apart, against 78.7 ps on the first cut's schematic, and the one-cell ring takes 4.18 ns there against the 3.3 ns of r16_one_cell_period, which stands on the pending list with its cause. These rows hold at tt alone, so nothing here is a new pending row.
 
+The leading-edge ring return at the crossings
+---------------------------------------------
+
+With the ring return that times each lap on the pulse's rising edge, the first delay pair at 1.27/0.75 um and xcn at 1.27 um, and ``line_add`` measuring every difference within one divider phase (design notes, Reach of the lines in conversion), the two benches ran again at the four crossings (same command, on the working tree before commit, extracted line). Every measure gave a value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - line_add
+     - ring_div
+   * - ss_cold, -40 C (and crossing 3, which is the same)
+     - inc_rise_ps 154.14, inc_fall_ps 252.54, d_none_ns 3.0693, r1_dev_ps 1.373, r1_code5_dev_ps 3.151, r2_ring_dev_ps 0.10525
+     - freq_mhz 67.825, ring_period_ratio 1.0042, one_cell_period_ns 3.686
+   * - ff, 1.62 V, 125 C, low passives
+     - inc_rise_ps 104.37, inc_fall_ps 104.93, d_none_ns 1.9845, r1_dev_ps 0.524, r1_code5_dev_ps 1.244, r2_ring_dev_ps 0.00775
+     - freq_mhz 103.19, ring_period_ratio 1.0037, one_cell_period_ns 2.4226
+   * - ff, 1.98 V, 125 C, high passives
+     - inc_rise_ps 76.257, inc_fall_ps 76.085, d_none_ns 1.4463, r1_dev_ps 0.187, r1_code5_dev_ps 0.213, r2_ring_dev_ps 0.025
+     - freq_mhz 139.81, ring_period_ratio 1.0039, one_cell_period_ns 1.788
+
+One pulse travels the ring and the divided ring stays under 200 MHz at every crossing. The one-cell ring at ss_cold takes 3.686 ns, still above the 3.3 ns of r16_one_cell_period on the pending list. line_add's rows hold at tt alone, so its figures at ss_cold (r1 1.373 ps, the code-5 sum 3.151 ps) have no limit.
+
 The pump
 --------
 

@@ -19,7 +19,7 @@ Rising and falling increments apart
    The first sizing had rising and falling increments about 20 ps apart, which alternate down the line because every cell inverts. A stronger second inverter and a first-inverter nfet of 1.05 um brought them to 102.0 and 102.7 ps in the half-cell bench.
 
 Ring pulse lost after a few laps
-   The one-shot's symmetric delay chain had not recovered within the ring's own low pulse, so the pulse shrank each lap and died. The chain is now asymmetric: slow L 0.4 devices set the pulse on the rising trigger and fast opposite devices recover.
+   The one-shot's symmetric delay chain had not recovered within the ring's own low pulse, so the pulse shrank each lap and died. The chain was made asymmetric: slow devices set the pulse on the rising trigger and fast opposite devices recover, as they still do.
 
 Coarse time step misread delays
    On a 60-inverter chain at typical, ngspice read 2.624 ns with a 2 ps step ceiling, 2.633 ns at 10 ps and 2.968 ns at 50 ps with its default trtol. With ``reltol=1e-4 trtol=1`` and a 500 ps ceiling it read 2.628 ns. The loop bench uses those options for its ring transient. Its loop transient runs at ngspice's default tolerances with KLU (see CPU time below).
@@ -89,6 +89,82 @@ Full scale of the ring against a single pass
 
 Loop on the extracted line
    On the extracted line with the first delay inverter at 1.29/0.75 um the loop read +300 ps 6.50, 4.06 and 6.03 ps off and -300 ps 9.67, 22.84 and 0.03 ps off at tt, ss_cold and ff_hot (``signoff sim`` of loop_p300 and loop_m300 on a trial copy of the tree, extracted line, six runs sharing 8 cores), and power at tt 2.20 mW. The ss_cold run at -300 ps has a line term of -28.98 ps against -14.19 ps for the first cut's schematic at +300 ps; the extracted line's D(none) at ss_cold is 3.07 ns, so the ss_cold mapping window is -0.089 ns (map_window), and its one-cell ring takes 4.18 ns (ring_div). Each run took 25.0 to 33.8 CPU minutes under that load. On 400 ns of the +300 ps loop deck at tt, run side by side under equal load (copies of one run, ngspice alone), the extracted line took 280.9 CPU s, the first cut's schematic 231.2 s and the extracted line without its two dummies 265.4 s, for 60,116, 61,720 and 60,127 iterations: the drawn line costs 21.5 % more a step, of which the dummies are 6 % and the rest its 855 parasitic capacitors. In the two-core ``.ci/run`` of commit f46cedb the same figures came back to the digit, the two mismatch seeds read 35.24 and 23.69 ps off, and the loop runs took 16.2 to 30.1 CPU minutes, 169.6 in all against 138.1 on the first cut's schematic in that of commit 6232dba; the whole run took 98.3 minutes and 195.0 CPU minutes. ``ring_div``'s transient now runs to 120 ns so that 16 laps of the slower one-cell ring at ss_cold fit after the restart.
+
+Reach of the lines in conversion
+   The loop balances where B_d meets A_d, so at zero skew the skews it can follow run from -(t(B_d) - t(A_d)) with every half-cell of A bypassed to +(t(A_d) - t(B_d)) with every one enabled. ``line_reach`` times both in the whole core at tt, converting, with each en pin driven by ``sky130_fd_sc_hd__buf_1``. On the tree of commit f5e06af it read 699.34 and 700.16 ps, and the lines added 1399.5 ps in conversion, while the ring calibration read a full scale of 1422.9 ps (``signoff sim`` of line_reach and of the loop bench's ring and calibration steps at tt, trial copies, extracted line). Three causes: the ring read the odd half-cells long (Ring timed on the pulse's trailing edge, below), the line's full scale in conversion sat under 1400 ps, and the increments move with what drives en, whose gate pairs load it. Attempts, each judged against the listed misses of the time with the same benches:
+
+   - Enable buffered inside each half-cell (en to en_b to en_t, 0.84/0.84 um each), so that en drives one gate: the reaches read 693.14 and 693.75 ps with ``buf_1`` and ``buf_4`` alike, but the line fell to 1386.9 ps in conversion and grew from 114.36 to 130.36 um, and the corrected ``line_add`` read r1 0.722, the code-5 sum 1.629 and r2 2.059 ps against 0.312, 0.896 and 0.042 ps without it. Left out.
+   - Ring return timed on the leading edge (below): the calibration now reads what the line adds, but the conversion reach does not move.
+   - Narrower first delay pfet, with the second delay nfet, to lengthen the increments. The mapping window at ss_cold (``map_window``, the listed miss r15 at -0.089 ns) shrinks as the line grows, so every trial ran both benches (trial copies with the leading-edge return, extracted line):
+
+     .. list-table::
+        :header-rows: 1
+
+        * - xbp / xbn / xcn (um)
+          - Reaches at tt
+          - Line in conversion
+          - Window margin at ss_cold
+        * - 1.29 / 0.75 / 1.26 (before)
+          - 699.34, 700.16 ps
+          - 1399.5 ps
+          - -0.0889 ns
+        * - 1.27 / 0.75 / 1.26
+          - 703.35, 702.90 ps
+          - 1406.3 ps
+          - -0.0992 ns, worse by more than a tenth
+        * - 1.28 / 0.75 / 1.26
+          - 701.06, 701.56 ps
+          - 1402.6 ps
+          - -0.0950 ns
+        * - 1.27 / 0.76 / 1.26
+          - 702.19, 701.17 ps
+          - 1403.4 ps
+          - -0.0973 ns
+        * - 1.26 / 0.75 / 1.26
+          - 703.73, 702.73 ps
+          - 1406.5 ps
+          - -0.0990 ns, worse by more than a tenth
+        * - 1.26 / 0.77 / 1.26
+          - 701.49, 699.36 ps
+          - 1400.9 ps
+          - -0.0958 ns
+        * - 1.29 / 0.75 / 1.24
+          - 700.58, 700.48 ps
+          - 1401.1 ps
+          - -0.0897 ns
+        * - 1.28 / 0.75 / 1.25
+          - 701.82, 701.62 ps
+          - 1403.4 ps
+          - -0.0937 ns
+        * - 1.28 / 0.76 / 1.26
+          - 700.16, 699.79 ps
+          - 1400.0 ps
+          - -0.0886 ns
+        * - 1.26 / 0.76 / 1.26
+          - 702.62, 701.00 ps
+          - 1403.6 ps
+          - -0.0967 ns
+        * - 1.27 / 0.77 / 1.26
+          - 701.12, 699.48 ps
+          - 1400.6 ps
+          - -0.0955 ns
+        * - 1.27 / 0.75 / 1.27 (kept)
+          - 703.57, 703.90 ps
+          - 1407.5 ps
+          - -0.0946 ns
+
+     The figures do not follow the widths smoothly: each width moves the drawn cell's diffusions and wires, and the extraction moves the increments by a few ps. A width of 1.275 um read 702.33 and 702.25 ps but put the contacts off the 5 nm grid (KLayout's licon.3 and x.1b, Magic's licon.1). The line keeps 1.27/0.75 um and xcn at 1.27 um.
+
+   With ``sky130_fd_sc_hd__buf_4`` on every en pin the kept line reads 705.14 and 718.08 ps and adds 1423.2 ps in conversion (trial copy of ``line_reach``). The replica's enables are tied to the rails. The README names the drive of each en pin, one ``sky130_fd_sc_hd__buf_1``, which the benches use.
+
+Ring timed on the pulse's trailing edge
+   The first ring return relaunched one low pulse per lap and timed the lap on its rising, trailing edge, about 300 ps behind the falling one. The falling edge's slow tails had not settled in the enabled half-cell when the rising edge came, so the ring read the odd half-cells 2.3 ps long: in the loop bench's ring step at tt the single-cell increments summed to 1421.2 ps, even and odd cells 96.85 and 106.17 ps on average, and the calibration read 1422.9 ps, against 1399.5 ps in conversion (trial copy of the tree of commit f5e06af, extracted line). The return now carries one high pulse, starts each lap on its rising, leading edge and ends the pulse W later, so every timed edge meets settled nodes: the same step read 1402.2 ps, 96.47 and 103.84 ps, and the calibration 1403.7 ps, on the same line. ring_en's rising edge launches the first pulse through a one-shot of its own, and the lap no longer holds W, so the one-cell ring at ss_cold and -40 C fell from 4.18 to 3.71 ns (``ring_div``). ``line_add``'s r2 times cell 6, an even cell, and read 0.042 and 0.063 ps with the two returns, so it could not see the odd cells.
+
+Hold latch at its midpoint
+   The high pulse shrinks along the line, so the return holds its trigger for the whole pulse: trig is in OR the pulse. That pair is a latch while in is low and trig_b high, and at ss_cold and -40 C ngspice's operating point left it at its midpoint (trig and pulse_b at 0.74 V), so ``ring_div``'s open copy, whose ring_en is high from the start, fired early and s1_one_pulse read 1.063 against 0.97 to 1.03 (``signoff sim`` of ring_div on the tree with the kept line). A ``.nodeset`` did not move the solution. b1, the first stage of the trigger's delay chain, now switches low (nfet 0.84/0.15, pfet 0.42/0.3 um), below that midpoint, so trig_b is low wherever the pair could balance and the rest state is the only operating point; b2 and trig_b carry the delay at L 1.0.
+
+Divider phase in the line bench
+   With the leading-edge return ``line_add`` first read r2 at 0.73 ps against 0.62 ps. A single-pass deck of the extracted line at tt showed the line's delay alternating by 0.707 ps from edge to edge, the third edge within 0.04 ps of the first, and edges within 0.01 ps of each other once the divider on out was removed. The TSPC divider toggles on each rising edge and loads out differently in its two states. ``line_add`` took every increment between edges one or more edges apart, so alternate cells' increments carried 0.7 ps, and r1, the code-5 sum and r2 carried sums of it. The bench now has an all-bypassed edge of each phase and measures each all-but-one setting on its second edge, which adds 26 ns to its transient; on the tree of commit f5e06af it reads r1 0.312, the code-5 sum 0.896 and r2 0.042 ps, where it read 0.974, 3.07 and 0.619 ps before (``signoff sim`` of line_add at tt on trial copies, extracted line). In the core both lines carry a divider and toggle together: a four-cycle copy of ``line_reach`` read the lag and the lead within 0.12 ps of each other on successive cycles. ``map_window``'s increment step takes differences of line delays on successive cycles and has not been re-read for this (pending list).
 
 Integrator path
 ---------------

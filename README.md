@@ -1,8 +1,10 @@
 # Emetra
 
-Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew between two 50 MHz clock-tree leaves over ±700 ps with 1.6 ps quantization over 128 cycles, and calibrates itself at each power-up. The converter is a first-order, 3-bit delta-sigma TDC whose feedback DAC is a delay line of 14 half-cells. At power-up the line is closed into a ring, every half-cell is timed alone, and the cells are paired largest with smallest and used in the order largest, smallest, second largest and so on (Research on Calibration Techniques for Analog Circuits, chapter 5.2). The host averages the 3-bit code and scales it by the calibrated full scale FS:
+Emetra is an on-die clock-skew monitor for a SKY130 SoC. At typical (tt, 1.8 V, 27 C) it measures the skew between two 50 MHz clock-tree leaves over ±700 ps with 1.6 ps quantization over 128 cycles; range and quantization move with the corner, because the line's unit does (Results), and it calibrates itself at each power-up. The converter is a first-order, 3-bit delta-sigma TDC whose feedback DAC is a delay line of 14 half-cells. At power-up the line is closed into a ring, every half-cell is timed alone, and the cells are paired largest with smallest and used in the order largest, smallest, second largest and so on (Research on Calibration Techniques for Analog Circuits, chapter 5.2). The host averages the 3-bit code and scales it by the calibrated full scale FS:
 
     skew = t_B - t_A = (mean code - 3.5) x FS / 7
+
+FS is the calibration's `full_scale` output, in tenths of a ps, and your die's range is ±`full_scale`/2: at a fast, hot die it is near ±530 ps, not ±700 ps. A reading holds only at the supply of the last calibration, because the line's unit moves with the supply; assert `recal` after any change of supply.
 
 ## Block diagram
 
@@ -18,7 +20,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 |---|---|---|
 | delay_line | cells/delay_line.sp, drawn by layout/delay_line.py | Ring mux, 14 half-cells with a bypass each and a dummy at each end, output buffer |
 | delay_line_half | cells/delay_line_half.sp, drawn by layout/delay_line.py | One half-cell: input buffer, delay pair, bypass and delayed gate pairs, enable inverter |
-| ring_return | cells/ring_return.sp | Inverting one-shot that relaunches one low pulse per lap, held low while ring_en is low |
+| ring_return | cells/ring_return.sp | One-shot that relaunches one high pulse per lap on the pulse's rising edge and launches the first on ring_en's rising edge, held low while ring_en is low |
 | tspc_div4 | cells/tspc_div4.sp | Two self-starting TSPC divide-by-2 stages |
 | pfd | cells/pfd.sp | Tri-state PFD of two resettable flip-flops with a hold input |
 | charge_pump | cells/charge_pump.sp | Pump with a 3-bit current trim, steered by pairs in saturation between out and a dummy node |
@@ -31,6 +33,15 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. It measures the skew be
 | emetra_cal | rtl/emetra_cal.sv | Start-up calibration, mapping and code register |
 | emetra_handover | rtl/emetra_handover.sv | Hand-over from ring mode to conversion |
 | emetra_map | rtl/emetra_map.sv | Count the ones and enable the cells whose slot is below the count |
+
+### Driving the enables
+
+The half-cell's gate pairs take their gate charge from en, so what drives en sets the increments. Drive each en pin of the variable line from one `sky130_fd_sc_hd__buf_1` beside the line, as every bench does; the replica's enables are tied to the rails.
+
+| Pin | Drive | Why |
+|---|---|---|
+| en0 to en13 (variable line) | one `sky130_fd_sc_hd__buf_1` each | With `sky130_fd_sc_hd__buf_4` the line adds 1423.2 ps in conversion at tt against 1407.5 ps, and the loop's reach and the calibrated full scale move with it (design notes, Reach of the lines in conversion) |
+| replica en (fixed mid-code) | tied to vdd or vss in `emetra_core` | Cells 0 to 6 enabled |
 
 ## Layout
 
