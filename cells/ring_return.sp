@@ -8,13 +8,16 @@
 
 .subckt ring_return in out ring_en vdd vss
 
-* Pad the loop delay
-* L 0.3: padding holds the ring under 800 MHz at the fast corner
-xa1p a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa1n a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Gate the input with ring enable and pad the loop delay
+* The return is still while ring_en is low, so it costs the converting loop nothing
+* L 0.3: padding holds the ring under 800 MHz at the fast corner; the series nfets at twice the width
+xa1p1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa1p2 a1 ring_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa1n1 a1 in ax vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa1n2 ax ring_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Trigger on the rising edge and hold it while the pulse lasts
-* trig = in OR pulse, so an arriving pulse narrower than W still makes a whole one
+* trig = (in AND ring_en) OR pulse, so an arriving pulse narrower than W still makes a whole one
 xtp1 trig a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtp2 trig pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtn1 trig a1 tx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -23,7 +23,7 @@ First review
    * - R2
      - The ring times both edges while the loop uses only the rising one. Rise and fall increments are nearly independent under mismatch, so sorting on their mean gives an inl_ratio of 0.73 against the limit of 0.6.
      - serious
-     - ring_return is an inverting one-shot that relaunches one pulse per turn, so the ring period holds only the line's rising-edge delay. The model draws rising and falling increments separately.
+     - ring_return is a one-shot that relaunches one high pulse per lap and starts each lap on the pulse's rising edge, so the ring period holds only the line's rising-edge delay. The model draws rising and falling increments separately.
      - Row ``r2_ring_matches_pass`` (bench ``line_add``, tt): the ring-measured increment of cell 6 equals its single-pass rising increment within 0.5 ps. Built; met on the schematic, and 0.62 ps on the extracted line, which stands on the pending list (design notes, Coupling between a pair's input and output). The array mismatch run, the 0.95 correlation on a transistor seed and inl_ratio with separate edges come with the model.
    * - R3
      - g = I_cp U / (C_int dV_tap) is 1 at tt, but U is 1.6 to 2.1 times longer at ss_cold, so g reaches 2.1 and the codes limit-cycle between 1 and 7 (27.6 ps error at +300 ps).
