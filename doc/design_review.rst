@@ -19,12 +19,12 @@ First review
      - With a TG bypass and no driver between half-cells, a run of bypassed cells is an RC ladder, so single-cell increments depend on position (45 to 100 ps) and a scattered code-5 mapping is 31 to 148 ps longer than the sum of its increments.
      - fatal
      - A restoring buffer after each half-cell's selection, so no two TGs are in series. D(S) - D(none) equals the sum of single increments within 1 ps.
-     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Met by the resized line of commit d299f6f (0.23 and 0.91 ps, ``signoff sim`` at tt, schematic), where c has the input buffer's W/L so the edge at out does not depend on the cell's state (design notes, Drive of c and additivity). That line took 3.16 mW and four times the first cut's CPU a loop run, so the tree keeps the first cut, which reads 0.73 and 1.78 ps on its schematic and 0.97 and 3.07 ps drawn and extracted, and stands on the pending list (design notes, Resized line in the loop, Coupling between a pair's input and output). ``make crossings`` runs the bench at the crossings (doc/crossings.rst).
+     - Bench ``line_add`` at tt: rows ``r1_increment_agreement`` (cells 0, 6 and 13 alone and with all others enabled, within 0.5 ps) and ``r1_code5_sum`` (within 1 ps). Met on the drawn and extracted first cut: 0.191 and 0.096 ps in the ``.ci/run`` of commit a6f87a4, with every difference taken within one divider phase (design notes, Divider phase in the line bench); the bench had read 0.97 and 3.07 ps before. ``make crossings`` runs the bench at the crossings (doc/crossings.rst).
    * - R2
      - The ring times both edges while the loop uses only the rising one. Rise and fall increments are nearly independent under mismatch, so sorting on their mean gives an inl_ratio of 0.73 against the limit of 0.6.
      - serious
      - ring_return is a one-shot that relaunches one high pulse per lap and starts each lap on the pulse's rising edge, so the ring period holds only the line's rising-edge delay. The model draws rising and falling increments separately.
-     - Row ``r2_ring_matches_pass`` (bench ``line_add``, tt): the ring-measured increment of cell 6 equals its single-pass rising increment within 0.5 ps. Built; met on the schematic, and 0.62 ps on the extracted line, which stands on the pending list (design notes, Coupling between a pair's input and output). The array mismatch run, the 0.95 correlation on a transistor seed and inl_ratio with separate edges come with the model.
+     - Row ``r2_ring_matches_pass`` (bench ``line_add``, tt): the ring-measured increment of cell 6 equals its single-pass rising increment within 0.5 ps. Met: 0.103 ps on the extracted line in the ``.ci/run`` of commit a6f87a4 (design notes, Divider phase in the line bench). Cell 6 is even, so the row could not see the odd cells that the first return read 2.3 ps long (design notes, Ring timed on the pulse's trailing edge). The array mismatch run, the 0.95 correlation on a transistor seed and inl_ratio with separate edges come with the model.
    * - R3
      - g = I_cp U / (C_int dV_tap) is 1 at tt, but U is 1.6 to 2.1 times longer at ss_cold, so g reaches 2.1 and the codes limit-cycle between 1 and 7 (27.6 ps error at +300 ps).
      - serious
@@ -208,3 +208,23 @@ Once every bench simulated the drawn line, main at commit 9b06b25 was run at sev
      - serious
      - CI takes the cheapest setting whose readings lie inside the tight settings' spread, or within one code of it, on all eight loop runs; ``make loop-converged`` runs gear at reltol 5e-4, and the README states the spread as the step error of the loop figures.
      - The eight runs at trapezoidal reltol 2e-3, gear reltol 1e-3 and gear reltol 5e-4 are in the design notes (Loop step control on the drawn line). Reltol 2e-3 read two to six codes outside the spread on six runs, so CI keeps trapezoidal integration at reltol 1e-3, which reads within one code of it on all eight. ``make loop-converged`` runs gear at reltol 5e-4, and the README gives both readings and the spread. The CPU that reltol 2e-3 would have saved stays open under R22.
+
+Review of the reach at typical
+------------------------------
+
+A run of the whole core at zero skew, ``line_reach``, found R32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R32
+     - At tt the lines reached 699.34 ps; the ring overstated the line by 23 ps.
+     - serious
+     - Leading-edge ring timing, longer increments, named en drive.
+     - ``line_reach``: 703.73 and 703.86 ps (``.ci/run`` of commit a6f87a4), met.

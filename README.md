@@ -4,7 +4,7 @@ Emetra is an on-die clock-skew monitor for a SKY130 SoC. At typical (tt, 1.8 V, 
 
     skew = t_B - t_A = (mean code - 3.5) x FS / 7
 
-FS is the calibration's `full_scale` output, in tenths of a ps, and your die's range is ±`full_scale`/2: at a fast, hot die it is near ±530 ps, not ±700 ps. A reading holds only at the supply of the last calibration, because the line's unit moves with the supply; assert `recal` after any change of supply.
+FS is the calibration's `full_scale` output, in tenths of a ps, and your die's range is ±FS/2: at ff_hot it read ±531.5 ps, and at ss_cold ±1084.5 ps (Results). A reading holds only at the supply of the last calibration, because the line's unit moves with the supply; assert `recal` after any change of supply.
 
 ## Block diagram
 
@@ -45,12 +45,12 @@ The half-cell's gate pairs take their gate charge from en, so what drives en set
 
 ## Layout
 
-The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Each cell has its NMOS below a routing channel and its PMOS above it. In the channel, li1 joins inverter drains to the next gate, met1 straps the gate pairs' outputs, met2 carries a and en, met3 carries en_b, and met4 carries the chain from cell to cell and the line's input and output over the dummies. `make layout` runs `$PYTHON_EXE layout/delay_line.py build/gds/delay_line.gds`, which also writes the half-cell alone to `build/gds/delay_line_half.gds`. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit f46cedb (Magic's extraction, capacitance only), which also passed DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
+The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Each cell has its NMOS below a routing channel and its PMOS above it. In the channel, li1 joins inverter drains to the next gate, met1 straps the gate pairs' outputs, met2 carries a and en, met3 carries en_b, and met4 carries the chain from cell to cell and the line's input and output over the dummies. `make layout` runs `$PYTHON_EXE layout/delay_line.py build/gds/delay_line.gds`, which also writes the half-cell alone to `build/gds/delay_line_half.gds`. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit a6f87a4 (Magic's extraction, capacitance only), which also passed DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| delay_line | 875.9 um2 (115.4 by 7.4 um) | 238.0 fF |
-| delay_line_half | 57.7 um2 | 14.0 fF |
+| delay_line | 875.9 um2 (115.4 by 7.4 um) | 238.5 fF |
+| delay_line_half | 57.7 um2 | 14.1 fF |
 
 ![Drawn delay line](doc/delay_line_layout.png)
 
@@ -60,19 +60,20 @@ The plots are made by `doc/plot_layout.py` from `build/gds`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 3e202e2 on a clean clone with an empty HOME under `taskset -c 0,1` (two cores, two runs at a time, nothing else running on the machine), through `signoff run -j 2` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 95.2 minutes and 188.7 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The `.ci/run` of commit f920187, whose benches are those of 3e202e2, took 39.4 minutes and 196.5 CPU minutes on 8 cores (six runs at a time) with every figure the same, and so did the two-core run of commit f46cedb before it (98.3 minutes, 195.0 CPU minutes). The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line with every other block as its schematic, and the other rows are schematic alone. `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 28 of 51 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
+Every row of the line, the ring and the loop below comes from the `.ci/run` of commit a6f87a4 on a clean clone with an empty HOME, run on seven cores (`taskset -c 0,1,3-7`, six runs at a time, with a short CPU comparison on the eighth core), through `signoff run -j 6` on `signoff/delay_line.toml` and `signoff/emetra.toml`. That run took 72.2 minutes and 356.2 CPU minutes in all (the wall time and `times` lines at the end of `.ci/run`). The two-core run of commit c80df83, whose tree differs from a6f87a4 only in the ring return's input gate, was stopped at 102 minutes with the two mismatch loop runs left, so this tree's two-core wall time is not known (design notes, Return awake while converting). The rows of the OTA and integrator, the pump, its follower, the bias, the PFD and the quantizer come from the two-core `.ci/run` of commit 3e202e2 (95.2 minutes, 188.7 CPU minutes); none of those blocks or their benches has changed since. The delay line and its half-cell are drawn, and every bench simulates their extraction: rows marked "extracted" or "line extracted" below simulate the drawn line with every other block as its schematic, and the other rows are schematic alone. In the run of a6f87a4 `signoff/delay_line.toml` ended SIGNOFF PASS and `signoff/emetra.toml` SIGNOFF OPEN with 33 of 53 spec items passed. The pump transfer sweeps trims 1, 4 and 7; the calibration chose trim 4 at tt, trim 1 at ss_cold and trim 7 at ff_hot. Range and quantization bind at tt; the ss_cold and ff_hot columns give what the calibration read there, which is what your die's `full_scale` tells you. The loop bench writes each run's per-cycle table, `cycles.txt`, into its run folder. The model, the calibration bench and the flow are not built yet, so their rows stand on the pending list with the rows below that are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Skew error at +300 ps, loop on transistors (line extracted) | 30 ps | 6.50 ps | 4.06 ps | 6.03 ps | met |
-| Skew error at -300 ps, loop on transistors (line extracted) | 30 ps | 9.67 ps | 22.84 ps | 0.03 ps | met |
-| Skew error at +300 ps, two mismatch seeds at tt (line extracted) | 30 ps | 35.24 and 23.69 ps | | | not met, pending |
-| Range, FS/2 from the transistor ring (line extracted) | at least 700 ps | 711.45 ps | | | met |
-| Quantization, FS/7/128 (line extracted) | at most 1.6 ps | 1.588 ps | | | met |
-| Power while converting (line extracted) | at most 3 mW | 2.20 mW | | | met |
-| CPU time of one loop run, +300 and -300 ps (line extracted) | 12 min (budget) | 15.9 and 14.5 min (seeds 23.6 and 23.0 min) | 20.1 and 21.3 min | 14.9 and 16.1 min | not met, pending |
-| Wall time of `.ci/run` on two cores | at most 100 min | 95.2 min (188.7 CPU min) | | | met |
-| Same, room for the model, the calibration bench and the flow (Design review of the Emetra plan, R22) | at most 85 min | 95.2 min | | | not met, pending |
+| Skew error at +300 ps, loop on transistors (line extracted) | 30 ps | 1.49 ps | 9.51 ps | 1.34 ps | met |
+| Skew error at -300 ps, loop on transistors (line extracted) | 30 ps | 4.79 ps | 17.12 ps | 4.59 ps | met |
+| Skew error at +300 ps, two mismatch seeds at tt (line extracted) | 30 ps | 35.07 and 15.59 ps | | | not met, pending |
+| Range, FS/2 from the transistor ring (line extracted); the limit binds at tt | at least 700 ps | 703.85 ps | 1084.50 ps | 531.50 ps | met at tt |
+| Quantization, FS/7/128 (line extracted); the limit binds at tt | at most 1.6 ps | 1.571 ps | 2.421 ps | 1.186 ps | met at tt |
+| Reach of the lines in conversion at zero skew, negative and positive (`line_reach`, line extracted) | at least 700 ps | 703.73 and 703.86 ps | | | met |
+| Power while converting (line extracted) | at most 3 mW | 2.19 mW | | | met |
+| CPU time of one loop run, +300 and -300 ps (line extracted) | 12 min (budget) | 35.2 and 31.6 min (seeds 38.7 and 39.4 min) | 42.9 and 43.6 min | 34.3 and 30.3 min | not met, pending |
+| Wall time of `.ci/run` on two cores | at most 100 min | not measured on commit a6f87a4; that of commit c80df83 was stopped at 102 min with two loop runs left | | | not met, pending |
+| Same, room for the model, the calibration bench and the flow (Design review of the Emetra plan, R22) | at most 85 min | over 102 min | | | not met, pending |
 | OTA DC gain in the integrator loop | at least 55 dB | 60.8 dB | 60.6 dB | 58.4 dB | met |
 | Integrator loop phase margin, quantizer in track as the load | at least 55 deg | 105.7 deg | 115.9 deg | 96.3 deg | met |
 | Phase margin in reset, OTA as a follower | at least 55 deg | 56.4 deg | 87.3 deg | 55.8 deg | met |
@@ -91,14 +92,14 @@ Every figure below comes from the `.ci/run` of commit 3e202e2 on a clean clone w
 | Dummy-node follower offset | at most 0.5 mV | 0.17 mV | 0.06 mV | 0.25 mV | met |
 | PFD reset pulse | 150 to 250 ps | 178 to 194 ps | 224 to 247 ps | 150 to 162 ps | met |
 | Bias start-up after the supply ramp | at most 10 us | 0 us | 0 us | 0 us | met |
-| Divided ring, half-cell 0 alone, -40 and 125 C (line extracted) | at most 200 MHz | 96.1, 91.7 MHz | 59.8, 63.6 MHz | 136.9, 122.1 MHz | met |
-| Half-cell increment sigma over mean, 28 half-cells, two seeds (`halfcell_sigma`, extracted) | 0.7 to 1.2 % | 2.48 and 2.99 % | | | not met, pending |
-| Bypassed half-cell delay sigma, same run (extracted) | at most 0.6 ps | 2.72 and 3.00 ps | | | not met, pending |
-| One-cell ring period, -40 and 125 C (`ring_div`, extracted) | at most 3.3 ns | 2.60, 2.73 ns | 4.18, 3.93 ns | 1.83, 2.05 ns | not met at ss_cold, pending |
-| Line increments alone against with all others enabled, and the code-5 sum (`line_add`, extracted) | 0.5 and 1 ps | 0.97 and 3.07 ps | | | not met, pending |
-| Ring increment of cell 6 against its single-pass increment (`line_add`, extracted) | 0.5 ps | 0.62 ps | | | not met, pending |
-| Mapping window at 55 % duty, code 6, 7, 6: extra edges, increment step, margin (`map_window`, extracted) | 0, 1 ps, at least 0.3 ns | | 0, 0.28 ps, -0.089 ns | | margin not met, pending |
-| Drawn line full scale, single pass (`line_fs`, `signoff/delay_line.toml`, extracted) | 1400 to 1433.6 ps | 1413.6 ps | | | met |
+| Divided ring, half-cell 0 alone, -40 and 125 C (line extracted) | at most 200 MHz | 107.8, 104.5 MHz | 67.6, 72.5 MHz | 150.9, 138.9 MHz | met |
+| Half-cell increment sigma over mean, 28 half-cells, two seeds (`halfcell_sigma`, extracted) | 0.7 to 1.2 % | 2.15 and 2.42 % | | | not met, pending |
+| Bypassed half-cell delay sigma, same run (extracted) | at most 0.6 ps | 2.58 and 3.04 ps | | | not met, pending |
+| One-cell ring period, -40 and 125 C (`ring_div`, extracted) | at most 3.3 ns | 2.32, 2.39 ns | 3.70, 3.45 ns | 1.66, 1.80 ns | not met at ss_cold, pending |
+| Line increments alone against with all others enabled, and the code-5 sum (`line_add`, extracted) | 0.5 and 1 ps | 0.191 and 0.096 ps | | | met |
+| Ring increment of cell 6 against its single-pass increment (`line_add`, extracted) | 0.5 ps | 0.103 ps | | | met |
+| Mapping window at 55 % duty, code 6, 7, 6: extra edges, increment step, margin (`map_window`, extracted) | 0, 1 ps, at least 0.3 ns | | 0, 0.20 ps, -0.0925 ns | | margin not met, pending |
+| Drawn line full scale, single pass (`line_fs`, `signoff/delay_line.toml`, extracted) | 1400 to 1433.6 ps | 1421.8 ps | | | met |
 | Model against transistors at +300 ps | 10 ps | | | | model not built, pending |
 
 ### Step error of the loop figures
@@ -116,7 +117,7 @@ On the drawn line the loop's reading scatters over a few codes of 128 as the ste
 | +300 ps, tt, mismatch seed 1 | +35.24 ps | +33.64 ps | +32.03 ps | +2.40 ps |
 | +300 ps, tt, mismatch seed 2 | -23.69 ps | -23.69 ps | -23.69 ps | 0 |
 
-CI's readings lie inside the tight settings' spread on five runs and one code outside it on three. The step error of the loop figures is therefore about +/-2.4 ps at tt and ff_hot and +/-3.7 ps at ss_cold, where one code is 2.45 ps; the tight settings themselves differ by up to two codes (3.18 ps at tt and -300 ps). Each run's split into line term and mean lead is in the design notes (Offset split of the loop, and Loop step control on the drawn line).
+CI's readings lie inside the tight settings' spread on five runs and one code outside it on three. The step error of the loop figures is therefore about +/-2.4 ps at tt and ff_hot and +/-3.7 ps at ss_cold, where one code is 2.45 ps; the tight settings themselves differ by up to two codes (3.18 ps at tt and -300 ps). Each run's split into line term and mean lead is in the design notes (Offset split of the loop, and Loop step control on the drawn line). These runs predate the leading-edge ring return, which changed the calibrated full scale and so every reading; the step error has not been measured again since.
 
 ## Running it
 
@@ -126,7 +127,7 @@ Run the loop on transistors at typical and print the skew it reads:
 
     make loop
 
-It runs `signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0` into `build/loop` and prints what that printed, which it also keeps in `build/loop.txt`: the figure line `loop_p300 tt: skew_ps=..., skew_error_ps=..., signed_error_ps=..., line_offset_ps=..., mean_lead_ps=..., ...` with the reading of +300 ps, its error and its split, and then one line for each row that `signoff sim` judged at tt, met, missed or not measured. model_agreement reads "not measured" until the model is built, so `signoff sim` exits 1, and the target's last line gives that exit status. The target itself ends with exit 0 whenever the bench gave its reading, and with exit 1 only when it gave none; the verdict, with the pending list, is `signoff run`'s. It takes about 16 CPU minutes on one core (15.9 in the two-core `.ci/run` of commit 3e202e2).
+It runs `signoff sim signoff/emetra.toml loop_p300 --corner tt --samples 0` into `build/loop` and prints what that printed, which it also keeps in `build/loop.txt`: the figure line `loop_p300 tt: skew_ps=..., skew_error_ps=..., signed_error_ps=..., line_offset_ps=..., mean_lead_ps=..., ...` with the reading of +300 ps, its error and its split, and then one line for each row that `signoff sim` judged at tt, met, missed or not measured. model_agreement reads "not measured" until the model is built, so `signoff sim` exits 1, and the target's last line gives that exit status. The target itself ends with exit 0 whenever the bench gave its reading, and with exit 1 only when it gave none; the verdict, with the pending list, is `signoff run`'s. It took 35.2 CPU minutes in the seven-core `.ci/run` of commit a6f87a4 and 15.9 in the two-core one of commit 3e202e2, whose machine load and tree differ.
 
 Besides the figures, the loop bench writes `cycles.txt` into its run folder, with a row for each clk_a cycle after ring mode: t(B_d) - t(A_d) at the PFD, V_int just before the strobe and the code. Its progress lines give the CPU seconds of the ring, calibration and loop steps.
 
