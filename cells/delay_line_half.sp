@@ -14,7 +14,7 @@ xan a in vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.
 
 * Delay pair
 * L 0.2 on both: matched length above minimum, sets the increment
-* W 1.27/0.75: with xcn at 1.27 the line adds 1407.5 ps in conversion at tt, so both reaches clear 700 ps
+* W 1.27/0.75: with xcn at 1.27 the line adds 1407.6 ps in conversion at tt, so both reaches clear 700 ps
 xbp b a vdd vdd sky130_fd_pr__pfet_01v8 w=1.27 l=0.2 ad=0.3683 as=0.3683 pd=3.12 ps=3.12
 xbn b a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * W 1.89/1.27: matches the edge at out to the bypass edge, so neighbouring increments add

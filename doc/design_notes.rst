@@ -164,7 +164,7 @@ Hold latch at its midpoint
    The high pulse shrinks along the line, so the return holds its trigger for the whole pulse: trig is in OR the pulse. That pair is a latch while in is low and trig_b high, and at ss_cold and -40 C ngspice's operating point left it at its midpoint (trig and pulse_b at 0.74 V), so ``ring_div``'s open copy, whose ring_en is high from the start, fired early and s1_one_pulse read 1.063 against 0.97 to 1.03 (``signoff sim`` of ring_div on the tree with the kept line). A ``.nodeset`` did not move the solution. b1, the first stage of the trigger's delay chain, now switches low (nfet 0.84/0.15, pfet 0.42/0.3 um), below that midpoint, so trig_b is low wherever the pair could balance and the rest state is the only operating point; b2 and trig_b carry the delay at L 1.0.
 
 Return awake while converting
-   In the two-core ``.ci/run`` of commit c80df83 the six corner loop runs took 27.6 to 37.7 CPU minutes, against 14.5 to 21.3 in that of commit 3e202e2, and the run was stopped at 102 minutes with the two mismatch runs left. The leading-edge return triggers on every edge of A_d and B_d while converting, so its input now passes a NAND with ring_en (L 0.3, the series nfets at 0.84 um) and the return is still while ring_en is low. That was not the cause: on the first 400 ns of that run's +300 ps loop deck at tt, three copies side by side on one core, the return of commit f5e06af took 345.7 CPU s, the ungated leading-edge return 366.4 s and the gated one 359.7 s. The rest of the rise was not traced; 400 ns of the loop deck of commit f46cedb's time took 280.9 CPU s on the extracted line, side by side under equal load (Loop on the extracted line).
+   In the two-core ``.ci/run`` of commit c80df83 the six corner loop runs took 27.6 to 37.7 CPU minutes, against 14.5 to 21.3 in that of commit 3e202e2, and the run was stopped at 102 minutes with the two mismatch runs left. The leading-edge return triggers on every edge of A_d and B_d while converting, so its input now passes a NAND with ring_en (L 0.3, the series nfets at 0.84 um) and the return is still while ring_en is low. That was not the cause: on the first 400 ns of that run's +300 ps loop deck at tt, three copies side by side on one core, the return of commit f5e06af took 345.7 CPU s, the ungated leading-edge return 366.4 s and the gated one 359.7 s. The rest of the rise was not traced. The same 400 ns of an earlier loop deck took 280.9 CPU s on the extracted line, side by side under equal load (Loop on the extracted line).
 
 Divider phase in the line bench
    With the leading-edge return ``line_add`` first read r2 at 0.73 ps against 0.62 ps. A single-pass deck of the extracted line at tt showed the line's delay alternating by 0.707 ps from edge to edge, the third edge within 0.04 ps of the first, and edges within 0.01 ps of each other once the divider on out was removed. The TSPC divider toggles on each rising edge and loads out differently in its two states. ``line_add`` took every increment between edges one or more edges apart, so alternate cells' increments carried 0.7 ps, and r1, the code-5 sum and r2 carried sums of it. The bench now has an all-bypassed edge of each phase and measures each all-but-one setting on its second edge, which adds 26 ns to its transient; on the tree of commit f5e06af it reads r1 0.312, the code-5 sum 0.896 and r2 0.042 ps, where it read 0.974, 3.07 and 0.619 ps before (``signoff sim`` of line_add at tt on trial copies, extracted line). In the core both lines carry a divider and toggle together: a four-cycle copy of ``line_reach`` read each reach within 0.12 ps on successive cycles. ``map_window``'s increment step takes differences of line delays on successive cycles and has not been re-read for this (pending list).

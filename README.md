@@ -40,7 +40,7 @@ The half-cell's gate pairs take their gate charge from en, so what drives en set
 
 | Pin | Drive | Why |
 |---|---|---|
-| en0 to en13 (variable line) | one `sky130_fd_sc_hd__buf_1` each | With `sky130_fd_sc_hd__buf_4` the line adds 1423.2 ps in conversion at tt against 1407.5 ps, and the loop's reach and the calibrated full scale move with it (design notes, Reach of the lines in conversion) |
+| en0 to en13 (variable line) | one `sky130_fd_sc_hd__buf_1` each | With `sky130_fd_sc_hd__buf_4` the line adds 1423.1 ps in conversion at tt against 1407.6 ps (`line_reach` in the `.ci/run` of commit a6f87a4, and a trial copy of it with `buf_4`), and the loop's reach and the calibrated full scale move with it (design notes, Reach of the lines in conversion) |
 | replica en (fixed mid-code) | tied to vdd or vss in `emetra_core` | Cells 0 to 6 enabled |
 
 ## Layout
