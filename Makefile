@@ -16,8 +16,10 @@ build: rtl layout
 # Draw the delay line and its half-cell
 layout: build/gds/delay_line.gds
 
-build/gds/delay_line.gds: layout/delay_line.py cells/delay_line_half.sp
+# Check the implants' enclosure of diffusion and taps, which the sign-off's DRC does not report
+build/gds/delay_line.gds: layout/delay_line.py layout/implant_check.py cells/delay_line_half.sp
 	$(PYTHON_EXE) layout/delay_line.py $@
+	$(PYTHON_EXE) layout/implant_check.py $@ build/gds/delay_line_half.gds || { rm -f $@; exit 1; }
 
 rtl: build/rtl/cal_ring_tb.vvp build/rtl/emetra_loop_cosim.vvp build/rtl/emetra_map_window_cosim.vvp
 	yosys -q -p "read_slang $(RTL) --top emetra_cal; synth -top emetra_cal" -l build/rtl/synth.log

@@ -58,7 +58,7 @@ Resized line in the loop
 Drawn line
 ----------
 
-``layout/delay_line.py`` draws the line from the kit's layers with klayout.db (``make layout``), and its half-cell comes from the sizes in ``cells/delay_line_half.sp``. Each failure below was found by ``signoff run signoff/delay_line.toml`` or by the same decks run by hand on a trial GDS: the kit's KLayout deck with its FEOL section switched on, and Magic's ``drc(full)`` style.
+``layout/delay_line.py`` draws the line from the kit's layers with klayout.db (``make layout``), and its half-cell comes from the sizes in ``cells/delay_line_half.sp``. Each failure below but the implants' was found by ``signoff run signoff/delay_line.toml`` or by the same decks run by hand on a trial GDS: the kit's KLayout deck with its FEOL section switched on, and Magic's ``drc(full)`` style.
 
 KLayout's deck passed a layout that Magic refused
    The kit's KLayout deck runs with ``FEOL = false`` unless told otherwise, so the first half-cell row passed it with transistors that broke diffusion spacing. Trial runs now switch the FEOL section on, and every layout also goes through Magic's full rules.
@@ -71,6 +71,9 @@ Row ends
 
 Gate contacts above the PMOS
    Magic wants 0.235 um from a poly contact to p+ diffusion (licon.9 with psdm.5a), where KLayout's deck checked 0.19 um. The contacts above the PMOS moved up by 0.05 um, and the cell grew from 7.38 to 7.42 um to keep the VDD rail 0.14 um from their landings.
+
+Implant over a grown NMOS
+   Each row's implant was drawn for an NMOS of at most 1.26 um, so the 1.27 um NMOS of the second delay inverter had nsdm 0.115 um past its diffusion against 0.125 um (nsd.5a), once in each half-cell and dummy, 16 times in the line. The sign-off's DRC passed it: the kit's KLayout deck has no rule on an implant's enclosure, and Magic's did not report it. Each cell now draws its row implants after its devices, from the tallest diffusion of each row, and ``make layout`` runs ``layout/implant_check.py`` (nsd.5a and psd.5a, on diffusion and taps), which finds no miss. The extracted line and half-cell are the same netlists as before, byte for byte (``signoff run signoff/delay_line.toml`` on both trees), so no figure of the extracted line moves.
 
 Small landings on met3 and met4
    A 0.37 um met3 square under a via3 broke met3's minimum area (0.24 um2) and via3's 0.09 um enclosure in one direction. Landings on met3 and met4 are 0.5 um squares.

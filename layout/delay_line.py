@@ -59,6 +59,19 @@ class Cell:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.name = name
+        # Diffusion extents of each row, for its implant: tallest NMOS top, tallest PMOS bottom
+        self.n_top, self.p_bot = Y_NB, Y_PT
+        self.railed = False
+
+    def diffusion(self, x0, y0, x1, y1):
+        """A device's diffusion; the row implants drawn by rails() grow to enclose it."""
+        if self.railed:
+            raise SystemExit(f"layout: {self.name}: diffusion drawn after the row implants")
+        self.rect(DIFF, x0, y0, x1, y1)
+        if y1 <= NWELL_Y0:
+            self.n_top = max(self.n_top, y1)
+        else:
+            self.p_bot = min(self.p_bot, y0)
 
     def rect(self, layer, x0, y0, x1, y1):
         li = self.layout.layer(*layer)
@@ -132,7 +145,7 @@ class Cell:
         """One transistor with its gate at xg..xg+l; NMOS bottom aligned at Y_NB, PMOS top aligned at Y_PT.
         Returns the x of its left and right contacts and the y span of its contacts."""
         y0, y1 = (Y_NB, Y_NB + w) if kind == "n" else (Y_PT - w, Y_PT)
-        self.rect(DIFF, xg - SD, y0, xg + l + SD, y1)
+        self.diffusion(xg - SD, y0, xg + l + SD, y1)
         xl, xr = xg - 0.14, xg + l + 0.14
         cb, ct = self.licon_col(xl, y0 + 0.04, y1 - 0.04)
         self.licon_col(xr, y0 + 0.04, y1 - 0.04)
@@ -173,8 +186,8 @@ class Cell:
         l = 0.15
         xg2 = xg1 + l + 0.28
         yp0, yn1 = Y_PT - wp, Y_NB + wn
-        self.rect(DIFF, xg1 - SD, yp0, xg2 + l + SD, Y_PT)
-        self.rect(DIFF, xg1 - SD, Y_NB, xg2 + l + SD, yn1)
+        self.diffusion(xg1 - SD, yp0, xg2 + l + SD, Y_PT)
+        self.diffusion(xg1 - SD, Y_NB, xg2 + l + SD, yn1)
         xl, xm, xr = xg1 - 0.14, xg1 + l + 0.14, xg2 + l + 0.14
         pcb, pct = self.licon_col(xl, yp0 + 0.04, Y_PT - 0.04)
         self.licon_col(xm, yp0 + 0.04, Y_PT - 0.04)
@@ -225,7 +238,9 @@ class Cell:
         self.rect(NWELL, x0 - well, NWELL_Y0, x1 + well, H + 0.19)
 
     def rails(self, width):
-        """Rails, tap contacts, the rows' implants and the n-well over the full cell width."""
+        """Rails, tap contacts, the rows' implants and the n-well over the full cell width. Draw it
+        after every device: each row's implant encloses the tallest diffusion of the row by 0.125."""
+        self.railed = True
         self.rail_strips(0.0, width)
         x = 0.17
         while x < width - 0.17:
@@ -237,8 +252,8 @@ class Cell:
             for y in (0.24, H - 0.24):
                 self.square(MCON, x, y, 0.17)
             x += 0.36
-        self.rect(NSDM, 0.0, Y_NB - 0.125, width, Y_NB + 1.26 + 0.125)
-        self.rect(PSDM, 0.0, Y_PT - 1.89 - 0.125, width, Y_PT + 0.125)
+        self.rect(NSDM, 0.0, Y_NB - 0.125, width, self.n_top + 0.125)
+        self.rect(PSDM, 0.0, self.p_bot - 0.125, width, Y_PT + 0.125)
         self.rect(BOUNDARY, 0.0, 0.0, width, H)
 
 def schematic_sizes(path, subckt):
@@ -281,7 +296,6 @@ def half_cell(layout):
         x += HALF[dev][1] + SD + 0.27 + SD
     x_a, x_tb, x_td, x_c, x_b, x_en = xs
     width = round(x_en + HALF["xenp"][1] + SD + 0.135, 2)
-    c.rails(width)
 
     # Buffer the input (its gate is all the previous cell sees)
     a_pad, a_d = c.inverter(x_a, HALF["xap"][1], HALF["xap"][0], HALF["xan"][0], Y_CHAIN)
@@ -333,6 +347,7 @@ def half_cell(layout):
     c.via2(br, Y_CHAIN)
     c.via3(br, Y_CHAIN)
 
+    c.rails(width)
     pins = {"in": (a_pad, Y_CHAIN), "out": (br, Y_CHAIN), "en": (en_pad, H - 0.2)}
     return c, width, pins
 

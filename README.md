@@ -45,7 +45,9 @@ The half-cell's gate pairs take their gate charge from en, so what drives en set
 
 ## Layout
 
-The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Each cell has its NMOS below a routing channel and its PMOS above it. In the channel, li1 joins inverter drains to the next gate, met1 straps the gate pairs' outputs, met2 carries a and en, met3 carries en_b, and met4 carries the chain from cell to cell and the line's input and output over the dummies. `make layout` runs `$PYTHON_EXE layout/delay_line.py build/gds/delay_line.gds`, which also writes the half-cell alone to `build/gds/delay_line_half.gds`. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit a6f87a4 (Magic's extraction, capacitance only), which also passed DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
+The delay line is drawn by `layout/delay_line.py` (`make layout`): the ring mux and its buffers, a dummy half-cell, the 14 half-cells as one cell placed in one orientation, a second dummy and the output buffer, on one row between a VSS rail and a VDD rail. Each cell has its NMOS below a routing channel and its PMOS above it. In the channel, li1 joins inverter drains to the next gate, met1 straps the gate pairs' outputs, met2 carries a and en, met3 carries en_b, and met4 carries the chain from cell to cell and the line's input and output over the dummies. `make layout` runs `$PYTHON_EXE layout/delay_line.py build/gds/delay_line.gds`, which also writes the half-cell alone to `build/gds/delay_line_half.gds`. Both lines of the core are instances of it, and every bench of `signoff/emetra.toml` simulates its extraction. Each row's implant is drawn after the row's devices and encloses its tallest diffusion by 0.125 um. Area and wiring capacitance come from `signoff run signoff/delay_line.toml` in the `.ci/run` of commit a6f87a4 (Magic's extraction, capacitance only); the line drawn now extracts to the same netlists, byte for byte, and its `signoff run signoff/delay_line.toml` passes DRC in the kit's KLayout deck and in Magic, LVS, and the planted missing via (caught by LVS).
+
+The sign-off's DRC does not check an implant's enclosure of diffusion or tap, the kit's rules nsd.5a and psd.5a (0.125 um): the kit's KLayout deck has no such rule, and Magic's passes an NMOS whose nsdm ends 0.115 um past its diffusion. `make layout` therefore runs `layout/implant_check.py` on both GDS files, which prints each miss with its place and enclosure and fails on any; on the line drawn now it finds none.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -142,9 +144,9 @@ Draw the delay line and its half-cell into `build/gds` (`make build` does this t
     make layout
     $PYTHON_EXE doc/plot_layout.py
 
-`signoff run signoff/delay_line.toml` then checks the drawn line alone: DRC in the kit's KLayout deck and in Magic, LVS against `cells/delay_line.sp`, extraction, and the line's full scale at tt on the extracted netlist (`benches/line_fs.sp`). `signoff/emetra.toml` simulates the extracted line and half-cell in every bench.
+`make layout` fails, and removes `build/gds/delay_line.gds`, when the implant check finds a miss. `signoff run signoff/delay_line.toml` then checks the drawn line alone: DRC in the kit's KLayout deck and in Magic, LVS against `cells/delay_line.sp`, extraction, and the line's full scale at tt on the extracted netlist (`benches/line_fs.sp`). `signoff/emetra.toml` simulates the extracted line and half-cell in every bench.
 
-Run the tests (the measurement code's own tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the own tests of the measurement code and of the implant check, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
@@ -155,11 +157,11 @@ Run the tests (the measurement code's own tests, then `signoff run` on every con
 | Folder | Contents |
 |---|---|
 | cells | One SPICE file a block |
-| layout | The delay line's layout script (klayout.db on the kit's layers) |
+| layout | The delay line's layout script (klayout.db on the kit's layers) and its implant check |
 | benches | ngspice decks of the block benches, and `loop.py`, the command bench of the whole loop |
 | rtl | Synthesisable SystemVerilog of the calibration logic |
 | tb | Icarus testbench of the calibration on ring periods, and the logic wrapper that the loop runs in d_cosim |
 | emetra | Python measurements on simulated waveforms |
-| tests | Tests of the measurements (`tests/cases` holds their inputs) and planted faults (`tests/faults`) |
+| tests | Tests of the measurements and of the implant check (`tests/cases` holds their inputs) and planted faults (`tests/faults`) |
 | signoff | The sign-off configurations (`emetra.toml` for the whole circuit, `delay_line.toml` for the drawn line), the locked limits and the pending list |
 | doc | Design review, design notes, and the layout plots with their script |
