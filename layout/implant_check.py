@@ -55,7 +55,7 @@ def misses(path):
         inner.merge()
         outer = region(implant)
         rows = []
-        # Shapes with no implant at all, then edges enclosed by less than the rule
+        # Parts left outside the implant (enclosure 0), then edges enclosed by less than the rule
         for poly in (inner - outer).each():
             box = poly.bbox()
             rows.append((box.center().x * dbu, box.center().y * dbu, 0.0))
